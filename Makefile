@@ -43,6 +43,7 @@ signoff: netlist
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# pytest first; the sign-off run includes the sequencer's own bench (bench seq).
 test: pytest signoff
 
 clean:

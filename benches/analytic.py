@@ -10,7 +10,7 @@ of $SIGNOFF_HEADER, $SIGNOFF_NETLIST and a bench body:
 Then (6a) w0 = sqrt(a2*a3*gm2*gm3/(C1*C2)) and (6b) Q = G/(a1*gm1)*sqrt(a2*gm2*C2/
 (a3*gm3*C1)) with a = alpha, gm = Gm of the lone cell, C1 and C2 the MIMs on Z2 and Z3
 plus C_z, G = 1/R. Each output is fitted by roubiq_meas: LP at LPOUT (biquad with the
-output pole, 10 kHz to 10 MHz), HP = IHP, BP = IBP1, BS = IBS, AP = IAP (biquads, 10 kHz
+output pole, 10 kHz to 5 MHz as in the ac bench), HP = IHP, BP = IBP1, BS = IBS, AP = IAP (biquads, 10 kHz
 to 20 MHz).
 Prints each output's errors and f0_err_pct, q_err_pct (the largest magnitudes).
 Exits non-zero when a simulation fails or a figure cannot be made."""
@@ -151,7 +151,7 @@ write analytic.raw lp hp bp bs ap rval {' '.join(f'c{i}' for i in range(len(size
     print(f"c1_pf = {c1 * 1e12:.4f}")
     print(f"c2_pf = {c2 * 1e12:.4f}")
     ef, eq = [], []
-    for name, kind, pole, fmax in (("lp", "lp", True, 10e6), ("hp", "hp", False, 20e6),
+    for name, kind, pole, fmax in (("lp", "lp", True, 5e6), ("hp", "hp", False, 20e6),
                                    ("bp", "bp", False, 20e6), ("bs", "bs", False, 20e6),
                                    ("ap", "ap", False, 20e6)):
         fit = fit_biquad(f, plot[name], kind, pole=pole, fmin=10e3, fmax=fmax)

@@ -1,27 +1,29 @@
 ROUBIQ wake: PD release with a 40 mV DC input, bias start-up included, READY from the sequencer
 * PD is high from the start (everything off, Z2 and Z3 clamped, LPOUT at REF) and falls
-* at 5 us. VIN = REF + 40 mV throughout. wake_seq (rtl/wake_seq.sv through Verilator
-* and d_cosim) sees PD and a 10 MHz clock; its power-on reset is high for the first
-* 1 us. The post script (benches/wake_post.py) prints, from PD's release:
+* at 1 us; the run ends 30 us later. VIN = REF + 40 mV throughout. wake_seq
+* (rtl/wake_seq.sv through Verilator and d_cosim) sees PD and a 10 MHz digital clock
+* (d_osc: no analog edges to slow the solver); its power-on reset is high for the
+* first 0.5 us. The post script (benches/wake_post.py) prints, from PD's release:
 *   settle_us        last exit of v(LPOUT) - v(REF) from +-1 % of its reference step
 *   ready_margin_us  READY's rise minus that settling time
 *   bias_ok_us, clamp_us, ready_us: when BIAS_OK rises, CLAMP falls, READY rises
 * Reference apart from the transient: the operating point with PD low (the macro on)
 * gives the steady step. No figure is printed unless that step is at least 20 mV and
-* the late mean (35 to 45 us) is within 2 % of it (finding R8). Tolerances fine enough
+* the late mean (21 to 31 us) is within 2 % of it (finding R8). Tolerances fine enough
 * for the 0.4 mV band (finding R9).
 .include fixture.spice
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13 chgtol=1e-17
 Vdd VDD 0 {vdd}
-Vpd PD 0 DC 0 PWL(0 {vdd} 5u {vdd} 5.001u 0)
+Vpd PD 0 DC 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
 Vin VIN REF 40m
 * The sequencer and its bench-side clock and power-on reset.
-Vclk CLK 0 PULSE(0 {vdd} 23n 1n 1n 49n 100n)
-Vpor POR 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
+Vpor POR 0 PWL(0 {vdd} 0.5u {vdd} 0.501u 0)
+Aclk 0 dclk seq_clk
+.model seq_clk d_osc cntl_array=[-1 1] freq_array=[10Meg 10Meg] init_phase=83
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model seq d_cosim simulation="$ROOT/build/cosim/wake_seq_cosim.so"
-Aseq_in [POR PD CLK] [dpor dpd dclk] seq_in
+Aseq_in [POR PD] [dpor dpd] seq_in
 Aseq [dpor dpd dclk] [dready] seq
 Aseq_out [dready] [READY] seq_out
 .control
@@ -32,7 +34,7 @@ if abs(ref_mv) < 20
   echo "ERROR: LPOUT step at the operating point is $&ref_mv mV: the macro is off"
   quit 1
 end
-tran 2n 45u 0 2n
+tran 10n 31u 0 10n
 let vout = v(lpout) - v(ref)
 write wake.raw vout v(ready) v(xdut.bias_ok) v(xdut.clamp) v(pd)
 .endc

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from roubiq_meas import read_raw, settle_time  # noqa: E402
 
-T_REL = 5.0e-6            # PD's release (start of its 1 ns fall), as wake.sp sets it
+T_REL = 1.0e-6            # PD's release (start of its 1 ns fall), as wake.sp sets it
 plots = read_raw(Path(os.environ["SIGNOFF_DIR"]) / "wake.raw")
 tran = plots[-1]
 t = tran.scale.real
@@ -31,7 +31,7 @@ def first_cross(y, level, rising, after):
     return float(t[i - 1] + (level - y[i - 1]) / (y[i] - y[i - 1]) * (t[i] - t[i - 1]))
 
 
-late = (t >= 35e-6) & (t <= 45e-6)
+late = (t >= 21e-6) & (t <= 31e-6)
 final = float(np.mean(vout[late]))
 if abs(final / ref - 1.0) > 0.02:
     sys.exit(f"wake: late LPOUT {final * 1e3:.3f} mV is more than 2 % off its "

@@ -1,0 +1,83 @@
+# ROUBIQ design notes
+
+Each design failure met, in a few lines: what failed (bench, corner, figure), the cause,
+the fix, and the run that showed the fix. Runs named "cell run" are the designers'
+own decks of the first cut (kept outside the repository, in build/runs/CELL/); runs
+named "signoff sim BENCH" are `signoff sim signoff/roubiq.toml BENCH --corner tt`; runs
+named "CI" are the sign-off run of .ci/run.
+
+## Issue: first cut at typical
+
+### wake_seq
+- READY random at power-up. The own bench (rtl/run_tb.sh), 5 of 8 seeds: READY high
+  at 0.5 ns with por high from time zero. Cause: a level that is high from the first
+  instant gives an `always_ff @(posedge clr)` no edge, so the flops keep their random
+  power-up state until the first clock edge. Fix: READY is the flop gated by
+  ~(por | pd), so it is low for as long as either is high; the flops also clear at
+  the first edge. Run: rtl/run_tb.sh, seq_failures = 0 over 8 seeds.
+- Review case (second review, case 1): with only pd as a clear, a supply ramp with PD
+  low left the flops in their power-up state. Fix: the input por (the
+  microcontroller's power-on reset), which acts as pd. The d_cosim wrapper's input
+  vector is {por, pd, clk}.
+
+### pd_logic
+- No model: nfet_01v8 W=0.42 L=25 ("could not find a valid modelname"): L=20 is the
+  longest bin. Fix: two L=20 devices in series for the 0.5 us delay.
+- nfet_01v8 W=0.42 L=20 fails the ss model check ("Pclm is not positive", fatal).
+  Fix: W=0.5. Run: pd_logic deck at tt, ss, ff: CLAMP falls 0.47, 0.54, 0.42 us
+  after BIAS_OK rises.
+
+### Measurement
+- ac fit: a biquad times one real pole fitted from 1 kHz to 100 MHz fell into a wrong
+  minimum (f0 4.6 MHz, Q 0.22) on a response with more than one pole above 10 MHz
+  (a behavioural stand-in of the cells used to test the benches, never committed).
+  Cause: poles above the output pole that the model has no term for. Fix: fit to
+  10 MHz (ten times f0; the 40 MHz output pole already shows there), and refuse a
+  fit whose rms error is over 2 %.
+- ngspice writes a vector made by `let NAME = i(...)` as i(NAME) (or v(NAME)): the
+  post scripts found no NAME. Fix: the raw reader's plot lookup takes NAME, v(NAME)
+  or i(NAME).
+
+### cgm_bias (cell run: build/runs/cgm_bias/, first cut)
+1. PMOS drain and source swapped in the first sheet (nfet pin offsets on pfets). Fix:
+   pfet drain at (20,30).
+2. pfet_01v8 W=0.42 L=20 fails the ss -40 C model check (Pclm not positive). Fix:
+   pfet_01v8_lvt.
+3. Supply sensitivity 0.375 % then 0.47 % (1.62 to 1.98 V): PMOS output conductance
+   near Vdsat, 18 %/V DIBL of the lvt L=1 M2, an uncascoded VCN copy. Fix: mirror
+   L=4, M4 W=32 L=4, a cascoded VCN copy: 0.142 %.
+4. Cascodes MP4 and MP6 out of saturation at ss 125 C (-22 and -84 mV): the VCP and
+   VCN diodes had the wrong temperature coefficient. Fix: VCP from a triode-plus-diode
+   pair, wide cascodes, MN7 resized. A plain MP2 diode was tried and rejected (kappa
+   0.914 at tt, 0.843 at ss cold).
+5. Core stuck off after PD release: the injector pulled only PG while VCP stayed at
+   VDD. Fix: a second injector on VCP.
+6. Start-up fooled during the 1 us ramp: MP3's drain junction coupled NG to 0.37 V.
+   Fix: a PMOS copy into a low-impedance NMOS diode, mirrored, fail-safe polarity
+   (SU high = inject).
+7. 0.35 to 0.6 us dead time after release: slow long-L reference. Fix: SU preset in
+   power-down, the reference gated by PD.
+8. Slow regrowth after the start-up let go: M4's gate on VCN charged by 1.7 uA. Fix:
+   the VCN injector MN7I: settling 2.1 us to 1.25 us.
+9. BIAS_OK glitched high from VDD 0.6 to 1.3 V in the 1 us ramp: CMP coupled to
+   0.69 V. Fix: MN19B held by SU and a 0.2 pF MIM on CMP.
+10. Injection overshoot of ten times I_core: strong injector. Fix: W=0.42 L=2
+    injectors and the new sensing.
+
+### out_stage (cell run: build/runs/out_stage/, first cut)
+1. P-mirror gain 5 % high: L=0.35 cascodes shifted Vsg with Vds. Fix: L=1 cascodes.
+2. An NMOS W=2 copy of the W=4 reference gave 3.17 uA for 3.5 uA. Fix: every ratio
+   made of identical units.
+3. Offset -22 mV: the uncascoded output sink at Vds 0.9 V against the diode's 0.58 V.
+   Fix: a local NMOS reference; reference, Y load and output sinks cascoded alike.
+4. Input impedance 1.3 kOhm: M1 at L=0.5 had gm/gds about 20. Fix: L=1 (0.44 kOhm),
+   and 0.2 pF on M1's gate against the 2 dB of peaking that came with it.
+5. Headroom at ss: a single-diode PMOS cascode bias left 0.15 V at -40 C and pushed
+   MP3C out of saturation at 125 C. Fix: a triode-topped bias stack with a cascode
+   replica, cascodes twice as wide.
+6. THD -56 dBc (HD2): Y swings 110 mV and the Y load's output conductance leaked 1.1 %
+   of i_in into M1. Fix: cascoded NMOS units with a low-voltage cascode bias:
+   -66 dBc.
+7. No start-up after PD release although the operating point was right: MN1's
+   cascode gate came from vgp, which MN1 itself makes. Only the transient showed it.
+   Fix: MN1 without cascode.
