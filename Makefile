@@ -2,7 +2,7 @@
 #   make netlist                 leaf netlists from cells/*.sch into build/netlist/
 #   make sim BENCH=ac CORNER=tt  one bench at one corner while designing
 #   make signoff                 the whole check: signoff run signoff/roubiq.toml
-#   make test                    pytest, the sequencer bench, then the sign-off run
+#   make test                    pytest, the fault stand-ins, then the sign-off run
 SHELL := /bin/bash
 CELLS   := zc_cfta cgm_bias out_stage pd_logic
 BENCH   ?= ac
@@ -11,7 +11,7 @@ PYTHON  ?= python3
 XSCHEM  := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: netlist cosim seq-tb sim signoff test pytest clean
+.PHONY: netlist cosim seq-tb sim signoff test pytest faults clean
 netlist: $(NETLISTS) cosim
 
 # The sequencer for d_cosim: Verilator through ngspice's vlnggen (it names the library
@@ -43,8 +43,14 @@ signoff: netlist
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The two planted faults that signoff cannot count (signoff/pending, 'tool:'), each
+# applied to a copy and run at tt by tests/faults/standin.sh.
+faults: netlist
+	tests/faults/standin.sh no_startup bias start_us "no figure"
+	tests/faults/standin.sh pd_held_inside wake settle_us "the macro is off"
+
 # pytest first; the sign-off run includes the sequencer's own bench (bench seq).
-test: pytest signoff
+test: pytest faults signoff
 
 clean:
 	rm -rf build

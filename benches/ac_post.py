@@ -8,10 +8,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from roubiq_meas import fit_biquad, read_raw  # noqa: E402
 
 plot = read_raw(Path(os.environ["SIGNOFF_DIR"]) / "ac.raw")[-1]
-# Up to 5 MHz: above it the cells' own poles, which one real pole cannot follow, bend
-# the response (a 1 kHz to 10 MHz fit missed by 2.9 % rms at tt); the output pole
-# (about 37 MHz) already shows there.
-r = fit_biquad(plot.scale.real, plot["hlp"], "lp", pole=True, fmax=5e6)
+# Up to 5 MHz: above it the cells' own poles bend the response further. The numerator
+# is free (kind "any"): the cells' stage delays act as right-half-plane zeros, which a
+# fixed low-pass numerator with one pole absorbed by moving f0 up 1.6 % at tt (a
+# 10 MHz 'pole' and 0.8 % rms; the free form fits to 0.02 % rms and gives the same
+# poles as the core's four other outputs).
+r = fit_biquad(plot.scale.real, plot["hlp"], "any", pole=True, fmax=5e6)
 if r.rms_error > 0.02:
     sys.exit(f"ac: the biquad-and-pole fit misses the response by {r.rms_error:.3f} rms")
 print(f"lp_f0_mhz = {r.f0 / 1e6:.5f}")

@@ -9,9 +9,12 @@ of $SIGNOFF_HEADER, $SIGNOFF_NETLIST and a bench body:
      and unit MIMs (sizes read from spice/roubiq_core.spice) for their corner values.
 Then (6a) w0 = sqrt(a2*a3*gm2*gm3/(C1*C2)) and (6b) Q = G/(a1*gm1)*sqrt(a2*gm2*C2/
 (a3*gm3*C1)) with a = alpha, gm = Gm of the lone cell, C1 and C2 the MIMs on Z2 and Z3
-plus C_z, G = 1/R. Each output is fitted by roubiq_meas: LP at LPOUT (biquad with the
-output pole, 10 kHz to 5 MHz as in the ac bench), HP = IHP, BP = IBP1, BS = IBS, AP = IAP (biquads, 10 kHz
-to 20 MHz).
+plus C_z, G = 1/R. Each output (LP at LPOUT; HP = IHP, BP = IBP1, BS = IBS,
+AP = IAP) is fitted by roubiq_meas as in the ac bench: a biquad with a free numerator
+(the cells' delays act as right-half-plane zeros) and one real pole, 10 kHz to 5 MHz;
+a fit that misses its response by more than 2 % rms gives no figure. (Fixed
+numerators, fitted to 20 MHz, missed HP, BP and BS by 6 to 15 % rms and read AP's Q
+as 0.)
 Prints each output's errors and f0_err_pct, q_err_pct (the largest magnitudes).
 Exits non-zero when a simulation fails or a figure cannot be made."""
 import os
@@ -151,10 +154,10 @@ write analytic.raw lp hp bp bs ap rval {' '.join(f'c{i}' for i in range(len(size
     print(f"c1_pf = {c1 * 1e12:.4f}")
     print(f"c2_pf = {c2 * 1e12:.4f}")
     ef, eq = [], []
-    for name, kind, pole, fmax in (("lp", "lp", True, 5e6), ("hp", "hp", False, 20e6),
-                                   ("bp", "bp", False, 20e6), ("bs", "bs", False, 20e6),
-                                   ("ap", "ap", False, 20e6)):
-        fit = fit_biquad(f, plot[name], kind, pole=pole, fmin=10e3, fmax=fmax)
+    for name in ("lp", "hp", "bp", "bs", "ap"):
+        fit = fit_biquad(f, plot[name], "any", pole=True, fmin=10e3, fmax=5e6)
+        if fit.rms_error > 0.02:
+            die(f"the {name} fit misses its response by {fit.rms_error:.3f} rms")
         e_f = (fit.f0 / f0 - 1) * 100
         e_q = (fit.q / q - 1) * 100
         ef.append(abs(e_f))

@@ -3,7 +3,11 @@
     H(s) = (b2*s^2 + b1*s + b0) / (s^2 + s*w0/Q + w0^2) * [1 / (1 + s/wp)]
 
 The numerator's free terms follow the kind of response (lp: b0; bp: b1; hp: b2;
-bs: b2 and b0; ap or any: all three). The optional real pole wp stands for the output
+bs: b2 and b0; ap or any: all three). "any" is the form for a response read through
+stage delays: a delay bends the phase like a pair of right-half-plane zeros, which a
+fixed numerator can only absorb by moving the poles (a low-pass behind a 4 ns delay,
+fitted as lp to 5 MHz, reads f0 0.45 % high; as any, within 1e-5); its gain is the DC
+gain b0/w0^2. The optional real pole wp stands for the output
 pole (R_L with the sample capacitor) so that it does not bias f0 and Q. A linear
 (Levy) fit gives the start; scipy's least_squares refines all parameters on the
 complex relative error.

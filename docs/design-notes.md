@@ -2,7 +2,8 @@
 
 Each design failure met, in a few lines: what failed (bench, corner, figure), the cause,
 the fix, and the run that showed the fix. Runs named "cell run" are the designers'
-own decks of the first cut (kept outside the repository, in build/runs/CELL/); runs
+own decks of the first cut (written in build/runs/CELL/, which is not committed; the
+figures are those the decks printed then); runs
 named "signoff sim BENCH" are `signoff sim signoff/roubiq.toml BENCH --corner tt`; runs
 named "CI" are the sign-off run of .ci/run.
 
@@ -81,3 +82,45 @@ named "CI" are the sign-off run of .ci/run.
 7. No start-up after PD release although the operating point was right: MN1's
    cascode gate came from vgp, which MN1 itself makes. Only the transient showed it.
    Fix: MN1 without cascode.
+
+### zc_cfta (cell run: build/runs/zc_cfta/, first cut)
+1. The first cell bench drove three copies of the cell from one source, so the
+   copies loaded each other and the figures were wrong. Fix: one source per copy.
+2. Current gain alpha 0.87: a plain diode in the follower's mirror, at a Vds far from
+   the copies'. Fix: wide-swing cascodes on the diode and on every copy (MLD, MPZK,
+   MPCK, MNIK, MKI): alpha 1.006 (signoff sim cell, tt).
+3. Plus and minus outputs unequal: mirror ratios made of devices of different
+   geometry. Fix: every ratio built of one unit per polarity (nb, pf, pk, nf, nk),
+   counted.
+4. Power-down current 17 uA through MC, whose gate GC was left to the loop amplifier
+   with every bias off. Fix: MS8 shorts GC to F in power-down (MC at Vsg = 0).
+5. CLAMP resistance 10 kOhm at mid-rail with standard-Vt switches. Fix: an lvt
+   transmission gate MK1/MK2, 1.76 kOhm.
+6. Current-follower loop phase margin 10 deg: no dominant pole in the loop. Fix: a
+   5 x 5 um MIM CC on GC: 67 deg in the cell run (82 deg least in the full circuit,
+   signoff sim cfstab, tt).
+7. MC's n-well at VDD gave it a body effect of about 0.9 V (F sits at REF). Fix: MC
+   in an n-well of its own, tied to F.
+8. The I_B reference MB1 at a Vds unlike the tails', so its copy into the tails was
+   off by the output conductance. Fix: MB2, a replica of the pair at I_B, holds MB1 at
+   the tails' Vds.
+
+### Sizing at typical (finding R1, finding R3)
+- kappa = gm*R_B of cgm_bias from its DC run: 0.935 at tt (0.920 to 0.959 over the
+  five corners; cell run build/runs/cgm_bias/). The ZC-CFTA's Gm*R_B from the cell
+  bench is 0.436 (signoff sim cell, tt): R_S's degeneration sets Gm, R_B sets its
+  scale.
+- First sizing (R W=1 L=61, unit MIMs 30 x 30 um; C2 = 3 units, C1 = 6 units):
+  signoff sim ac gave lp_f0 0.7486 MHz at slow_hot and 1.3922 MHz at fast_cold, a
+  ratio of 1.860 against the window's 1.857 (1.30/0.70): no single centre puts both
+  inside.
+- Centred at the geometric mean of the two corners (R L=63, unit MIMs 31 x 31 um):
+  signoff sim ac, schematic, gave lp_f0 0.9458 MHz and lp_q 0.7092 at tt, 0.7012 MHz
+  and Q 0.711 at slow_hot, 1.3032 MHz and Q 0.699 at fast_cold. fast_cold misses the
+  1.30 MHz limit by 0.25 %: the spread itself (1.859) is the cause, set by res_high_po
+  and MIM corners against a Gm that tracks R_B only through kappa. It stays pending;
+  the corners issue takes it up (the spread of Gm*R across corners, not the centre).
+- The excess phase of each filter loop (second review, case 2) is 0.028 rad at tt in
+  the cell bench (Gm bandwidth 161 MHz, alpha bandwidth 212 MHz) against the
+  budget's 0.02 rad; it raises f0 by about 2 % and is counted in the centre above. It
+  stays pending (row loop_excess).
