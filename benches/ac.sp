@@ -1,8 +1,8 @@
 ROUBIQ ac: VIN to LPOUT, 1 kHz to 100 MHz, 40 points a decade
 * lp_f0_mhz, lp_q and lp_gain_db are fitted by roubiq_meas (post script
 * benches/ac_post.py) to the complex response v(LPOUT) - v(REF) over VIN: a biquad
-* times one real pole (R_L with the 2 pF sample capacitor, finding R2), all fitted,
-* from 1 kHz to 5 MHz.
+* with a free numerator (the cells' delays) times one real pole (R_L with the 2 pF
+* sample capacitor, finding R2), all fitted, from 1 kHz to 5 MHz.
 * The operating point must show the macro on (VDD current above 100 uA, a tenth of
 * the budget's floor would be a dead bias): else the deck prints no figure and fails.
 .include fixture.spice

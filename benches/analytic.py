@@ -27,7 +27,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from roubiq_meas import fit_biquad, read_raw  # noqa: E402
+from roubiq_meas import SpiceError, fit_biquad, read_raw, run_deck  # noqa: E402
 
 
 def die(msg):
@@ -36,15 +36,10 @@ def die(msg):
 
 
 def run(deck_text, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck_text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                       text=True)
-    (folder / "run.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0 or re.search(r"^(Error|ERROR)", r.stdout + r.stderr, re.M):
-        die(f"ngspice failed in {folder}; see its run.log")
-    return r.stdout
+    try:
+        return run_deck(deck_text, folder)
+    except SpiceError as e:
+        die(str(e))
 
 
 def body(path):

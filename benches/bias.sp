@@ -8,7 +8,10 @@ ROUBIQ bias: start-up of the constant-gm bias after PD release and after supply 
 * IB1's current from +-1 % of its reference. Reference apart from the transient: the
 * operating point with every supply on and PD low. No figure is printed for a case
 * whose reference is under 2 uA or whose late mean (last 10 us) is more than 2 % off
-* it (a bias that stays off prints nothing). Post script: benches/bias_post.py.
+* it (a bias that stays off prints nothing). Also per case, startup_final_pa: the
+* start-up's injection once on (drain currents of the injector switches MN12S and
+* MN7S, late mean), against finding R7's bound of 0.1 % of the reference. The device
+* names are the schematic's; cgm_bias is not drawn. Post script: benches/bias_post.py.
 .options reltol=1e-5 abstol=1e-13
 .subckt bias_load VDD PD PDB
 Xb VDD 0 PD PDB IB1 IB2 IB3 IB4 BIAS_OK cgm_bias
@@ -35,10 +38,17 @@ Xc VDDC PDC VDDC bias_load
 op
 let iref_ua = i(v.xa.vr1) * 1e6
 echo "ref_bias_ua = $&iref_ua"
+save v.xa.vr1#branch v.xb.vr1#branch v.xc.vr1#branch
+save @m.xa.xb.xmn12s.msky130_fd_pr__nfet_01v8[id] @m.xa.xb.xmn7s.msky130_fd_pr__nfet_01v8[id]
+save @m.xb.xb.xmn12s.msky130_fd_pr__nfet_01v8[id] @m.xb.xb.xmn7s.msky130_fd_pr__nfet_01v8[id]
+save @m.xc.xb.xmn12s.msky130_fd_pr__nfet_01v8[id] @m.xc.xb.xmn7s.msky130_fd_pr__nfet_01v8[id]
 tran 5n 131u 0 5n
 let ia = i(v.xa.vr1)
 let ib = i(v.xb.vr1)
 let ic = i(v.xc.vr1)
-write bias.raw ia ib ic
+let sa = abs(@m.xa.xb.xmn12s.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xa.xb.xmn7s.msky130_fd_pr__nfet_01v8[id])
+let sb = abs(@m.xb.xb.xmn12s.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xb.xb.xmn7s.msky130_fd_pr__nfet_01v8[id])
+let sc = abs(@m.xc.xb.xmn12s.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xc.xb.xmn7s.msky130_fd_pr__nfet_01v8[id])
+write bias.raw ia ib ic sa sb sc
 .endc
 .end

@@ -14,7 +14,6 @@ cf_xN_t0_db, then pm_min_deg (the least). Exits non-zero when a simulation fails
 break is not found, or a loop has no unity-gain crossing."""
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -22,7 +21,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from roubiq_meas import read_raw  # noqa: E402
+from roubiq_meas import SpiceError, read_raw, run_deck  # noqa: E402
 
 LOOP_INPUT = "XMA2"      # the loop amplifier's input device; its gate is F
 CELLS = ("x1", "x2", "x3")
@@ -100,13 +99,10 @@ end
 .endc
 .end
 """
-    (out / "cfstab.sp").write_text(deck)
-    (out / ".spiceinit").write_text("set num_threads=1\n")
-    r = subprocess.run(["ngspice", "-b", "cfstab.sp"], cwd=out, capture_output=True,
-                       text=True)
-    (out / "cfstab.log").write_text(r.stdout + r.stderr)
-    if r.returncode != 0 or re.search(r"^(Error|ERROR)", r.stdout + r.stderr, re.M):
-        die(f"ngspice failed; see {out / 'cfstab.log'}")
+    try:
+        run_deck(deck, out, "cfstab.sp")
+    except SpiceError as e:
+        die(str(e))
     pms = []
     for c in CELLS:
         pv = read_raw(out / f"cf_{c}_v.raw")[-1]

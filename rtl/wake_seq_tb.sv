@@ -26,22 +26,12 @@ module wake_seq_tb;
         end
     endtask
 
-    // READY must stay low for the whole window; checked at every 1 ns step.
-    task automatic hold_low(input real ns, input string what);
+    // READY must hold the level `level` for the whole window; checked at every 1 ns step.
+    task automatic hold(input logic level, input real ns, input string what);
         bit seen = 0;
         for (int i = 0; i < int'(ns); i++) begin
             #1;
-            if (ready !== 1'b0) seen = 1;
-        end
-        check(!seen, what);
-    endtask
-
-    // READY must stay high for the whole window.
-    task automatic hold_high(input real ns, input string what);
-        bit seen = 0;
-        for (int i = 0; i < int'(ns); i++) begin
-            #1;
-            if (ready !== 1'b1) seen = 1;
+            if (ready !== level) seen = 1;
         end
         check(!seen, what);
     endtask
@@ -67,17 +57,17 @@ module wake_seq_tb;
         // 1. Supply ramp with PD low: por high from the start, READY low at once.
         #0.5;
         check(ready === 1'b0, "READY low while por is high at power-up");
-        hold_low(1000.0, "READY low through 1 us of por");
+        hold(1'b0, 1000.0, "READY low through 1 us of por");
         #(13.3);
         por = 1'b0;
         expect_rise("por release with PD low");
-        hold_high(2000.0, "READY stays high while por and PD stay low");
+        hold(1'b1, 2000.0, "READY stays high while por and PD stay low");
         // 2. PD high clears at once, also between clock edges.
         #(27.0);
         pd = 1'b1;
         #0.01;
         check(ready === 1'b0, "PD high clears READY at once");
-        hold_low(3000.0, "READY low during power-down");
+        hold(1'b0, 3000.0, "READY low during power-down");
         // 3. PD release: READY after the count.
         #(41.7);
         pd = 1'b0;

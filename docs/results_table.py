@@ -1,0 +1,56 @@
+"""Writes the results table of README.md from a sign-off run: the value of each row at
+each corner (spec/values.csv) and the row's status as signoff printed it
+(spec/table.md), both left by `signoff run signoff/roubiq.toml` in
+build/signoff/roubiq/. A bench that prints one figure per case (bias: PD release,
+1 us ramp, 100 us ramp) shows each, in its order. It judges nothing itself. Prints Markdown; the README's table
+is pasted from this output, with the run that made it named above it.
+    usage: python3 docs/results_table.py [RUN_FOLDER]
+"""
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/roubiq"
+CORNERS = ["tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold"]
+
+rows = []
+for f in (ROOT / "signoff/roubiq.limits.toml", ROOT / "signoff/roubiq.toml"):
+    rows += tomllib.loads(f.read_text()).get("spec", [])
+
+values = {}
+with open(run / "spec/values.csv", newline="") as fh:
+    for r in csv.DictReader(fh):
+        values.setdefault((r["row"], r["where"]), []).append(r["value"])
+
+status = {}
+lines = (run / "spec/table.md").read_text().splitlines()
+for line in lines[2:]:
+    cells = [c.strip() for c in line.strip("|").split(" | ")]
+    if len(cells) != 8:
+        sys.exit(f"results_table: cannot read a line of table.md: {line}")
+    status[cells[0].replace("\\|", "|")] = cells[7]
+
+
+def limit(r):
+    lo, hi = r.get("min"), r.get("max")
+    unit = f" {r['unit']}" if r.get("unit") else ""
+    if lo is not None and hi is not None:
+        return f"{lo} to {hi}{unit}"
+    return f"at least {lo}{unit}" if lo is not None else f"at most {hi}{unit}"
+
+
+print("| row | limit | " + " | ".join(CORNERS) + " | status |")
+print("|---" * (len(CORNERS) + 3) + "|")
+for r in rows:
+    name = r["name"]
+    if r.get("samples"):
+        cols = ["mismatch, 50 samples at tt"] + [""] * (len(CORNERS) - 1)
+    else:
+        cols = [" / ".join(values.get((name, c), [])) for c in CORNERS]
+        if not any(cols):
+            only = [" / ".join(v) for (n, w), v in values.items() if n == name]
+            cols = [only[0] if only else ""] + [""] * (len(CORNERS) - 1)
+    st = status.get(r.get("about", ""), "not in the run's table")
+    print(f"| {name} | {limit(r)} | " + " | ".join(cols) + f" | {st} |")

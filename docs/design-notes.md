@@ -108,19 +108,57 @@ named "CI" are the sign-off run of .ci/run.
 ### Sizing at typical (finding R1, finding R3)
 - kappa = gm*R_B of cgm_bias from its DC run: 0.935 at tt (0.920 to 0.959 over the
   five corners; cell run build/runs/cgm_bias/). The ZC-CFTA's Gm*R_B from the cell
-  bench is 0.436 (signoff sim cell, tt): R_S's degeneration sets Gm, R_B sets its
-  scale.
+  bench is 0.436 (signoff sim cell, tt): R_S's degeneration sets Gm, R_B its scale.
 - First sizing (R W=1 L=61, unit MIMs 30 x 30 um; C2 = 3 units, C1 = 6 units):
-  signoff sim ac gave lp_f0 0.7486 MHz at slow_hot and 1.3922 MHz at fast_cold, a
-  ratio of 1.860 against the window's 1.857 (1.30/0.70): no single centre puts both
-  inside.
-- Centred at the geometric mean of the two corners (R L=63, unit MIMs 31 x 31 um):
-  signoff sim ac, schematic, gave lp_f0 0.9458 MHz and lp_q 0.7092 at tt, 0.7012 MHz
-  and Q 0.711 at slow_hot, 1.3032 MHz and Q 0.699 at fast_cold. fast_cold misses the
-  1.30 MHz limit by 0.25 %: the spread itself (1.859) is the cause, set by res_high_po
-  and MIM corners against a Gm that tracks R_B only through kappa. It stays pending;
-  the corners issue takes it up (the spread of Gm*R across corners, not the centre).
-- The excess phase of each filter loop (second review, case 2) is 0.028 rad at tt in
-  the cell bench (Gm bandwidth 161 MHz, alpha bandwidth 212 MHz) against the
-  budget's 0.02 rad; it raises f0 by about 2 % and is counted in the centre above. It
-  stays pending (row loop_excess).
+  signoff sim ac gave lp_f0 0.7486 MHz at slow_hot and 1.3922 MHz at fast_cold (fit
+  with a fixed low-pass numerator, since replaced; see Measurement).
+- R L=63, 31 um units: 0.6885 MHz at slow_hot and 1.2823 MHz at fast_cold (signoff sim
+  ac, free-numerator fit): a spread of 1.862 against the window's 1.857 (1.30/0.70),
+  so no single centre holds both corners. The spread comes from res_high_po and MIM
+  corners against a Gm that follows R_B only through kappa, plus the excess phase
+  that differs between corners (below).
+- Final first-cut sizing, R L=64 (alpha*Gm*R = 0.999) and 30.73 um units (1.7 % less
+  capacitance), which puts slow_hot just inside: signoff sim ac gave 0.7011 MHz
+  (Q 0.712) at slow_hot, 0.9479 MHz (Q 0.707) at tt, 1.3062 MHz (Q 0.695) at
+  fast_cold, 0.5 % over its limit. lp_f0 stays pending at fast_cold; the corners issue
+  takes up the spread.
+- The excess phase of each filter loop (second review, case 2): 0.028 rad at tt in the
+  cell bench (Gm bandwidth 161 MHz, alpha bandwidth 212 MHz) against the budget's
+  0.02 rad, 0.024 to 0.047 rad over the corners (first sign-off run). The analytic
+  bench at tt reads every output's f0 2.6 to 2.7 % above equations (6a-c) with Q
+  within 0.5 % (signoff sim analytic, tt), as the review foresaw: excess phase moves
+  f0, not Q. Row loop_excess stays pending.
+
+### Measurement, second round
+- The ac fit with a fixed low-pass numerator and one real pole put that pole at about
+  10 MHz (the output pole is near 40 MHz) and missed the LPOUT response by 0.8 % rms at
+  tt; in the mismatch run, 10 of 50 samples missed by more than the 2 % guard and gave
+  no figure (first sign-off run, lp_q_mismatch). Cause: the cells' stage delays bend
+  the phase like a pair of right-half-plane zeros; a fixed numerator can only absorb
+  them by moving the poles, and reads f0 about 1.6 % high. Fix: the free-numerator
+  form (roubiq_meas kind "any", with the pole), which fits to 0.02 % rms and gives the
+  same poles, to 0.1 %, on all five outputs of the core (signoff sim analytic, tt). A
+  pytest case (a biquad behind a 30 MHz pole and a 4 ns delay) shows the bias and its
+  removal.
+- analytic printed f0_err 83.8 % and q_err 100 % at tt (first sign-off run): the
+  all-pass fit with fixed numerators to 20 MHz fell to Q = 0, and the HP, BP and BS fits
+  missed their responses by 6 to 15 % rms with no guard. Fix: every output fitted in
+  the free-numerator form to 5 MHz, and no figure from a fit over 2 % rms: f0_err
+  2.69 %, q_err 0.46 % at tt (signoff sim analytic, tt).
+
+### Benches
+- R9 tolerance comparison, wake at tt: settle_us 2.5978 us at reltol 1e-5, vntol 1e-8
+  (the bench's), and 2.5978 us at reltol 1e-6, vntol 1e-9 (a scratch copy of the deck;
+  the same copy with chgtol 1e-18 and abstol 1e-14 stopped at PD's release with
+  'timestep too small'). BIAS_OK, CLAMP and READY times agree to 0.1 ns.
+- The wake bench took 82 to 96 s at tt with ngspice's default Sparse solver and a
+  10 MHz analog clock, over the 60 s goal for one bench at one corner. The clock became
+  a d_osc digital source (130 s to 96 s), and `.options klu` brought it to 44 s with
+  the same figures to the last printed digit (signoff sim wake, tt, scratch copy with
+  klu against the bench as it was).
+- The two planted faults end their rows with no figure, as the specification demands
+  of a dead bias and of a macro held off (bias_startup: "a bias that stays off prints
+  no figure"; wake: the reference step is zero), and signoff counts such an error as
+  no catch (first sign-off run: "no item of spec:bias_startup went from pass to
+  fail"). They stay pending with a 'tool:' reason; tests/faults/standin.sh applies each
+  patch to a copy and runs its bench at tt (make faults, in make test).
