@@ -32,7 +32,10 @@ def at(y, fx):
 
 
 def bw(y):
-    """-3 dB frequency of |y| against its 1 kHz value."""
+    """-3 dB frequency of |y| against its 1 kHz value. Printed for the budget table
+    only: a response with peaking or zeros can show a wide -3 dB band and still lag
+    (0.36 deg at 0.96 MHz with 475 MHz at slow_cold), so the loop's excess phase is
+    taken from the phases at f0, not from these bandwidths."""
     mag = np.abs(y) / abs(y[0])
     below = np.nonzero(mag < 1 / np.sqrt(2))[0]
     if below.size == 0:

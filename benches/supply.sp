@@ -18,6 +18,8 @@ if abs(ref_mv) < 20
   echo "ERROR: LPOUT step at the operating point is $&ref_mv mV: the macro is off"
   quit 1
 end
+* only what the figures need is kept (kit notes: save only the nodes needed)
+save v(lpout) v(ref) vdd#branch
 tran 5n 60u 0 20n
 let vout = v(lpout) - v(ref)
 let ivdd = -i(vdd)

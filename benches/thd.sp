@@ -16,6 +16,8 @@ if ivdd_ua < 100
   echo "ERROR: the macro draws $&ivdd_ua uA at its operating point: it is off"
   quit 1
 end
+* only what the figures need is kept (kit notes: save only the nodes needed)
+save v(lpout) v(ref)
 tran 19.53125n 50u 10u 19.53125n
 let vout = v(lpout) - v(ref)
 linearize vout

@@ -35,6 +35,8 @@ if abs(ref_mv) < 20
   echo "ERROR: LPOUT step at the operating point is $&ref_mv mV: the macro is off"
   quit 1
 end
+* only what the figures need is kept (kit notes: save only the nodes needed)
+save v(lpout) v(ref) v(ready) v(xdut.bias_ok) v(xdut.clamp) v(pd)
 tran 10n 31u 0 10n
 let vout = v(lpout) - v(ref)
 write wake.raw vout v(ready) v(xdut.bias_ok) v(xdut.clamp) v(pd)

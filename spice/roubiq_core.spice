@@ -16,23 +16,23 @@ X2 VDD VSS REF IB2 PDI PDB CLAMP CLAMPB F2 Z2 IBP1 ILP REF REF F3 REF zc_cfta
 X3 VDD VSS REF IB3 PDI PDB CLAMP CLAMPB F3 Z3 IHP F2 REF REF F1 IAP zc_cfta
 * R near 1/(alpha*Gm1) (Q = 1/(sqrt(2)*alpha*Gm*R) = 0.707, exact all-pass): res_high_po,
 * 1 um wide like R_B and R_S so that Gm*R is a ratio of like resistors. L=64 (about
-* 21.2 kOhm; alpha*Gm*R = 0.999 against Gm = 46.9 uA/V and alpha 1.006 of the lone
-* cell) puts the LPOUT Q at 0.707 at tt (L=63: 0.718; signoff sim cell and ac, tt).
+* 21.2 kOhm; alpha*Gm*R = 0.993 against Gm = 46.87 uA/V and alpha 1.000 of the lone
+* cell) puts the LPOUT Q at 0.711 at tt (signoff sim cell and ac, tt).
 XR VIN Z1 VSS sky130_fd_pr__res_high_po W=1 L=64 mult=1 m=1
-* C2 and C1: 30.73 um unit MIMs (about 1.9 pF each), separate devices so that each
+* C2 and C1: 30.54 um unit MIMs (about 1.9 pF each), separate devices so that each
 * draws its own mismatch; C1 = 2*C2 in units (6 and 3). Centring (finding R1), LPOUT f0
-* from signoff sim ac with the free-numerator fit: 31 um units gave 0.6885 MHz at
-* slow_hot and 1.2823 MHz at fast_cold, a spread of 1.862 against the window's 1.857,
-* so no centre holds both. 30.73 um units (1.7 % less capacitance) put slow_hot just
-* inside: 0.7011 MHz, 0.9479 MHz at tt, 1.3062 MHz at fast_cold (0.5 % over; pending),
-* with R at L=64 (signoff sim ac).
-XC2A Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=30.73 L=30.73 MF=1 m=1
-XC2B Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=30.73 L=30.73 MF=1 m=1
-XC2C Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=30.73 L=30.73 MF=1 m=1
-XC1A Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=30.73 L=30.73 MF=1 m=1
-XC1B Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=30.73 L=30.73 MF=1 m=1
-XC1C Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=30.73 L=30.73 MF=1 m=1
-XC1D Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=30.73 L=30.73 MF=1 m=1
-XC1E Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=30.73 L=30.73 MF=1 m=1
-XC1F Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=30.73 L=30.73 MF=1 m=1
+* from signoff sim ac, free-numerator fit: with the second ZC-CFTA (loop excess phase
+* 0.017 rad) and 30.73 um units, 0.7035 MHz at slow_hot and 1.2612 MHz at fast_cold, a
+* spread of 1.793 against the window's 1.857. 30.54 um units (1.25 % less capacitance)
+* put the geometric mean of the two at the window's centre: 0.7123 MHz at slow_hot,
+* 0.9441 MHz at tt, 1.2771 MHz at fast_cold.
+XC2A Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=30.54 L=30.54 MF=1 m=1
+XC2B Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=30.54 L=30.54 MF=1 m=1
+XC2C Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=30.54 L=30.54 MF=1 m=1
+XC1A Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=30.54 L=30.54 MF=1 m=1
+XC1B Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=30.54 L=30.54 MF=1 m=1
+XC1C Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=30.54 L=30.54 MF=1 m=1
+XC1D Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=30.54 L=30.54 MF=1 m=1
+XC1E Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=30.54 L=30.54 MF=1 m=1
+XC1F Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=30.54 L=30.54 MF=1 m=1
 .ends roubiq_core

@@ -117,17 +117,53 @@ named "CI" are the sign-off run of .ci/run.
   so no single centre holds both corners. The spread comes from res_high_po and MIM
   corners against a Gm that follows R_B only through kappa, plus the excess phase
   that differs between corners (below).
-- Final first-cut sizing, R L=64 (alpha*Gm*R = 0.999) and 30.73 um units (1.7 % less
-  capacitance), which puts slow_hot just inside: signoff sim ac gave 0.7011 MHz
-  (Q 0.712) at slow_hot, 0.9479 MHz (Q 0.707) at tt, 1.3062 MHz (Q 0.695) at
-  fast_cold, 0.5 % over its limit. lp_f0 stays pending at fast_cold; the corners issue
-  takes up the spread.
-- The excess phase of each filter loop (second review, case 2): 0.028 rad at tt in the
-  cell bench (Gm bandwidth 161 MHz, alpha bandwidth 212 MHz) against the budget's
-  0.02 rad, 0.024 to 0.047 rad over the corners (first sign-off run). The analytic
-  bench at tt reads every output's f0 2.6 to 2.7 % above equations (6a-c) with Q
-  within 0.5 % (signoff sim analytic, tt), as the review foresaw: excess phase moves
-  f0, not Q. Row loop_excess stays pending.
+- R L=64 (alpha*Gm*R = 0.999 with the first ZC-CFTA) and 30.73 um units put slow_hot
+  just inside: 0.7011 MHz at slow_hot, 0.9479 MHz (Q 0.707) at tt, 1.3062 MHz at
+  fast_cold, 0.5 % over its limit (signoff sim ac; second sign-off run).
+- The excess phase of each filter loop (second review, case 2) was 0.028 rad at tt in
+  the cell bench (Gm bandwidth 161 MHz, alpha bandwidth 212 MHz) against the budget's
+  0.02 rad, 0.024 to 0.047 rad over the corners (first sign-off run); analytic read
+  every output's f0 2.6 to 2.7 % above equations (6a-c) with Q within 0.5 % at tt, as
+  the review foresaw: excess phase moves f0, not Q. The second ZC-CFTA (below) brought
+  it to 0.011 to 0.017 rad, and f0 at tt fell 1.6 %, to 0.9324 MHz; the spread from
+  slow_hot to fast_cold fell to 1.793 (0.7035 and 1.2612 MHz with 30.73 um units).
+- Final first-cut sizing: 30.54 um units (1.25 % less capacitance) centre the two
+  corners' geometric mean in the window: 0.7123 MHz at slow_hot, 0.9441 MHz (Q 0.711)
+  at tt, 1.2771 MHz at fast_cold (signoff sim ac; third sign-off run: every corner
+  inside 0.70 to 1.30 MHz).
+
+### zc_cfta, second round (cell run: build/runs/zc_cfta2/, not committed)
+Budgets: loop excess phase at most 0.02 rad at every corner (second review, case 2);
+Gm within 0.2 % from VDD 1.62 to 1.98 V at tt (R11). Causes were found by adding
+10 fF at each node and weighting the phase change by the node's capacitance, and by
+splitting the Gm change into pair current, p leg and n leg:
+1. Alpha lag mostly at the PI node (a 3-unit pmos diode at I_F/2 driving 15 units);
+   Gm lag at DA, DB and the side-B path (a 2-unit NB diode at I_B/2 driving 14 units).
+   Fix: NB/NA branches and the PI leg at full current (4 and 6 units).
+2. fast_hot worst (0.047 rad): the lvt pmos units' |Vth| falls to about 0.05 V at
+   ff, 125 C, so the diode-side cascodes sat in triode (Vds 0.05 V against Vdsat
+   0.27 V) and alpha fell to 0.980. Fix: standard-Vt pmos units 0.84/0.3 and
+   standard-Vt cascodes (p 2/0.5, n 2/0.5).
+3. Gm against VDD, pair: body at VSS while the source follows REF (+0.18 V): pair gm
+   +1.1 % at constant current. An ideal pair cascode took the figure only from 1.52 to
+   1.46 %. Fix: M1A, M1B and their replica MB2 with the body tied to their own source
+   (isolated p-wells in the layout, whose well capacitance the schematic lacks).
+4. Gm against VDD, mirrors: lvt cascodes with gm/gds about 20 let the units' Vsd move
+   6 to 11 mV with REF, worst in MPBN, whose NB path is VSS-referenced. Fix: the
+   standard-Vt cascodes of item 2, second cascodes MXBN and MXAN (gate VCP), VCP from a
+   pfet_01v8_hvt 0.84/2.5 diode in moderate inversion sunk by a 10/8 unit.
+5. Tails drifting from their reference once the pair's body was tied. Fix: tails,
+   references and sinks 10/8 instead of 10/2; R_S L=60 to 67 to bring Gm back to
+   46.87 uA/V.
+6. Attempt 1 (all of the above, MNCN nfet_01v8 W=0.42 L=20): no operating point at
+   slow_hot with VDD 1.98 V (singular matrix at MNCN's source). Fix, attempt 2: MNCN
+   W=0.5 L=20.
+Attempt 2, cell bench: loop excess 0.01712 rad at tt, 0.01074 to 0.01712 over the five
+corners; gm_vdd 0.118 % at tt (0.37 % at fast_cold and -0.18 % at slow_hot, not a
+row); alpha 1.0001, r_z 34.8 MOhm; cfstab 83.4 deg at tt and 82.1 deg at fast_hot;
+i_active 473.2 uA, thd -63.3 dBc at tt (signoff sim of each bench). Left open: the F
+input is 2.4 kOhm at 10 MHz at tt (budget under 1 kOhm), as before; MB2 sits at the
+edge of saturation at fast_hot (-10 mV).
 
 ### Measurement, second round
 - The ac fit with a fixed low-pass numerator and one real pole put that pole at about
@@ -156,9 +192,19 @@ named "CI" are the sign-off run of .ci/run.
   a d_osc digital source (130 s to 96 s), and `.options klu` brought it to 44 s with
   the same figures to the last printed digit (signoff sim wake, tt, scratch copy with
   klu against the bench as it was).
+- With the second ZC-CFTA the wake bench took 57.8 s at tt; saving only the vectors the
+  figures need (`save`, in wake, supply and thd) gave, with the same figures: wake
+  51.5 s at tt, 44.8 s slow_cold, 58.9 s fast_hot, 52.6 s slow_hot, 57.1 s fast_cold;
+  thd 29.3 s and supply 34.0 s at tt (`time signoff sim ... BENCH --corner C`, one at
+  a time). fast_hot is within 2 % of the 60 s goal.
 - The two planted faults end their rows with no figure, as the specification demands
   of a dead bias and of a macro held off (bias_startup: "a bias that stays off prints
   no figure"; wake: the reference step is zero), and signoff counts such an error as
   no catch (first sign-off run: "no item of spec:bias_startup went from pass to
   fail"). They stay pending with a 'tool:' reason; tests/faults/standin.sh applies each
   patch to a copy and runs its bench at tt (make faults, in make test).
+- Run time: the whole sign-off run (`signoff run signoff/roubiq.toml`, 8 cores, the
+  schematic, 5 corners, 50 mismatch samples of ac, two faults) took 4 min 16 s, 4 min
+  9 s and 6 min 37 s for the first, second and third runs of this issue (`time`, this
+  machine; the third with the second ZC-CFTA); the longest bench at one corner
+  is wake (below).
