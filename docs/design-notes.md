@@ -207,4 +207,4 @@ edge of saturation at fast_hot (-10 mV).
   schematic, 5 corners, 50 mismatch samples of ac, two faults) took 4 min 16 s, 4 min
   9 s and 6 min 37 s for the first, second and third runs of this issue (`time`, this
   machine; the third with the second ZC-CFTA); the longest bench at one corner
-  is wake (below).
+  is wake (above).
