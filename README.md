@@ -33,7 +33,36 @@ the datasheet come later (signoff/pending lists what is not met or not built).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the sign-off run inside `.ci/run` on a clean clone, on
+2026-12-25 (00:27 to 00:34 UTC, 8 cores, 6 min 36 s), on the schematic: no block is
+drawn yet. Verdict: `SIGNOFF OPEN` (not signed off): every failure is on
+signoff/pending. The table was written by `python3 docs/results_table.py` from that
+run's spec/values.csv and spec/table.md; a cell with several figures holds one per
+case of the bench (bias: PD release, 1 us ramp, 100 us ramp). Stretch rows gate
+nothing. lp_q_mismatch has no figure: 9 of 50 samples gave none, and of the 41 that
+did, 12 lie outside 0.60 to 0.81 (pending). model_f0 is not built yet.
+
+| row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold | status |
+|---|---|---|---|---|---|---|---|
+| lp_f0 | 0.7 to 1.3 MHz | 0.94408 | 0.75945 | 1.18236 | 0.71228 | 1.27712 | met on the schematic |
+| lp_f0_stretch | 0.85 to 1.15 MHz | 0.94408 | 0.75945 | 1.18236 | 0.71228 | 1.27712 | missed on the schematic (stretch) |
+| lp_q | 0.6 to 0.81 | 0.71138 | 0.71731 | 0.70377 | 0.69941 | 0.71283 | met on the schematic |
+| lp_q_mismatch | 0.6 to 0.81 | mismatch, 50 samples at tt |  |  |  |  | not measured |
+| lp_thd | at most -40 dBc | -63.34 | -56.39 | -53.49 | -55.04 | -60.2 | met on the schematic |
+| lp_thd_stretch | at most -46 dBc | -63.34 | -56.39 | -53.49 | -55.04 | -60.2 | met on the schematic (stretch) |
+| i_active | at most 500 uA | 473.241 |  |  |  |  | met on the schematic |
+| i_pd | at most 1 uA | 0.00353727 |  |  |  |  | met on the schematic |
+| wake_settle | at most 10 us | 2.603 | 3.2373 | 2.2771 | 3.8442 | 1.712 | met on the schematic |
+| ready_after_settle | at least 0 us | 7.5255 | 6.8912 | 7.8514 | 6.2842 | 8.4165 | met on the schematic |
+| bias_startup | at most 10 us | 1.2587 / 1.0269 / 0.0 | 1.2452 / 1.0103 / 0.0 | 1.3865 / 1.1497 / 0.0 | 1.8161 / 1.5122 / 0.0 | 0.7312 / 0.6192 / 0.0 | met on the schematic |
+| cf_stability | at least 45 deg | 83.421 | 86.078 | 82.096 | 84.174 | 82.356 | met on the schematic |
+| analytic_f0 | at most 5 % | 1.6154 | 1.1828 | 1.9427 | 1.0397 | 2.1061 | met on the schematic |
+| analytic_q | at most 5 % | 0.3927 | 0.3851 | 0.4661 | 0.4394 | 0.4203 | met on the schematic |
+| model_f0 | at most 5 % |  |  |  |  |  | not measured |
+| lp_f0_tt | 0.7 to 1.3 MHz | 0.94408 |  |  |  |  | met on the schematic |
+| seq_bench | at most 0 | 0.0 |  |  |  |  | met |
+| loop_excess | at most 0.02 rad | 0.01712 | 0.01353 | 0.01579 | 0.01074 | 0.01637 | met on the schematic |
+| gm_vdd | -0.2 to 0.2 % | 0.118 |  |  |  |  | met on the schematic |
 
 ## Commands
 
