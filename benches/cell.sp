@@ -13,6 +13,7 @@ ROUBIQ cell: a lone ZC-CFTA on the constant-gm bias, its terminal figures
 *   cell_alpha_ph_deg (phase lag at 0.96 MHz), cell_loop_excess_rad (two OTAs and two
 *   followers of one filter loop at 0.96 MHz), cell_rf_ohm (1 kHz), cell_rf10_ohm
 *   (10 MHz), cell_rz_mohm, cell_cz_pf, cell_gm_rb, cell_gm_vdd_pct.
+* rbl: cgm_bias's R_B length (XRB); cell_post.py refuses a value that differs from it.
 .param rbl=27.5
 .options reltol=1e-6
 Vdd VDD 0 {vdd}

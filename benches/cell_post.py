@@ -1,7 +1,11 @@
 """Post script of the cell bench: the lone ZC-CFTA's figures from the AC runs that
 cell.sp wrote in $SIGNOFF_DIR (cell_gm.raw, cell_alpha.raw) and the values it printed
-in run.log (R_B, Gm at 1.62 and 1.98 V)."""
+in run.log (R_B, Gm at 1.62 and 1.98 V). cell.sp sizes R_B's lone copy by its
+parameter rbl; this script refuses to print Gm*R_B unless rbl equals the length of
+cgm_bias's R_B (XRB) in the netlist that was simulated ($SIGNOFF_DIR/cells.spice, or
+$SIGNOFF_NETLIST under the analytic bench)."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -20,6 +24,20 @@ for line in (out / "run.log").read_text().splitlines():
 missing = {"rb_ohm", "gm_at_1v62", "gm_at_1v98"} - vals.keys()
 if missing:
     sys.exit(f"cell: run.log lacks {', '.join(sorted(missing))}")
+
+HERE = Path(__file__).resolve().parent
+m = re.search(r"^\.param\s+rbl\s*=\s*([\d.]+)", (HERE / "cell.sp").read_text(), re.M)
+net = out / "cells.spice"
+if not net.exists() and "SIGNOFF_NETLIST" in os.environ:
+    net = Path(os.environ["SIGNOFF_NETLIST"])
+if not m or not net.exists():
+    sys.exit("cell: cannot read rbl in cell.sp or the simulated netlist")
+bias = re.search(r"^\.subckt\s+cgm_bias\b.*?^\.ends", net.read_text(), re.I | re.M | re.S)
+rb = bias and re.search(r"^XRB\s.*res_high_po\s.*\bL=([\d.]+)", bias.group(0), re.M | re.I)
+if not rb:
+    sys.exit(f"cell: no res_high_po XRB in cgm_bias of {net}")
+if abs(float(rb.group(1)) - float(m.group(1))) > 1e-9:
+    sys.exit(f"cell: cell.sp's rbl {m.group(1)} is not cgm_bias's R_B length {rb.group(1)}")
 
 g = read_raw(out / "cell_gm.raw")[-1]
 a = read_raw(out / "cell_alpha.raw")[-1]

@@ -10,8 +10,9 @@ ROUBIQ wake: PD release with a 40 mV DC input, bias start-up included, READY fro
 * Reference apart from the transient: the operating point with PD low (the macro on)
 * gives the steady step. No figure is printed unless that step is at least 20 mV and
 * the late mean (21 to 31 us) is within 2 % of it (finding R8). Tolerances fine enough
-* for the 0.4 mV band (finding R9). KLU solves this run in 44 s at tt against 82 s
-* with the default Sparse solver, with the same figures to the last digit printed.
+* for the 0.4 mV band (finding R9). KLU solved this run in 44 s at tt against 82 s
+* with the default Sparse solver, with the same figures to the last digit printed
+* (first ZC-CFTA; design notes, Benches).
 .include fixture.spice
 .options reltol=1e-5 vntol=1e-8 abstol=1e-13 chgtol=1e-17 klu
 Vdd VDD 0 {vdd}

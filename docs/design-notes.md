@@ -165,6 +165,16 @@ i_active 473.2 uA, thd -63.3 dBc at tt (signoff sim of each bench). Left open: t
 input is 2.4 kOhm at 10 MHz at tt (budget under 1 kOhm), as before; MB2 sits at the
 edge of saturation at fast_hot (-10 mV).
 
+### Mismatch (not fixed in this issue)
+- lp_q_mismatch has no figure: 9 of 50 samples at tt give no fit (the free-numerator fit
+  misses LPOUT by 2.4 to 29.5 % rms) and 12 of the 41 that fit lie outside 0.60 to 0.81
+  (Q 0.5999 to 0.916; third sign-off run and the final .ci/run alike). Cause, read at
+  the operating points of 14 samples (second sign-off run's sampling, a scratch copy of
+  the ac deck printing node voltages): DC offset currents of several uA into Z1 flow
+  through R (21 kOhm) and put up to 144 mV on X1's OTA input, near the end of its
+  linear range; Z2, Z3 and LPOUT move by up to 170 mV and the supply current from 338
+  to 516 uA. Fix: not made here; the mismatch issue takes it up (pending).
+
 ### Measurement, second round
 - The ac fit with a fixed low-pass numerator and one real pole put that pole at about
   10 MHz (the output pole is near 40 MHz) and missed the LPOUT response by 0.8 % rms at
