@@ -34,7 +34,7 @@ the datasheet come later (signoff/pending lists what is not met or not built).
 ## Results
 
 Every figure below is from the sign-off run inside `.ci/run` on a clean clone, on
-2026-12-25 (00:27 to 00:34 UTC, 8 cores, 6 min 36 s), on the schematic: no block is
+2026-12-25 (00:37 to 00:44 UTC, 8 cores, 7 min 7 s; the run before it, 00:27 to 00:34, gave the same table), on the schematic: no block is
 drawn yet. Verdict: `SIGNOFF OPEN` (not signed off): every failure is on
 signoff/pending. The table was written by `python3 docs/results_table.py` from that
 run's spec/values.csv and spec/table.md; a cell with several figures holds one per
