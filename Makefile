@@ -1,8 +1,9 @@
 # ROUBIQ: netlists, one bench at one corner, sign-off, tests.
 #   make netlist                 leaf netlists from cells/*.sch into build/netlist/
 #   make sim BENCH=ac CORNER=tt  one bench at one corner while designing
-#   make signoff                 the whole check: signoff run signoff/roubiq.toml
-#   make test                    pytest, the fault stand-ins, then the sign-off run
+#   make signoff                 the whole check: signoff run of roubiq_core.toml and roubiq.toml
+#   make test                    pytest, then the sign-off run (its planted faults included)
+#   make layout                  the core's layout (Magic) into build/layout/
 SHELL := /bin/bash
 CELLS   := zc_cfta cgm_bias out_stage pd_logic
 BENCH   ?= ac
@@ -11,7 +12,8 @@ PYTHON  ?= python3
 XSCHEM  := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
-.PHONY: netlist cosim seq-tb sim signoff test pytest faults clean
+.PRECIOUS: build/netlist/plain/%.spice
+.PHONY: netlist cosim seq-tb sim signoff test pytest clean layout
 netlist: $(NETLISTS) cosim
 
 # The sequencer for d_cosim: Verilator through ngspice's vlnggen (it names the library
@@ -28,29 +30,41 @@ build/cosim/wake_seq_cosim.so: rtl/wake_seq_cosim.v rtl/wake_seq.sv
 seq-tb:
 	rtl/run_tb.sh build/rtl_tb
 
-build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc
-	@mkdir -p build/netlist $(HOME)/.xschem
-	$(XSCHEM) -o build/netlist -N $*.spice $<
+# xschem writes the plain netlist (build/netlist/plain/, for LVS); wireload.py adds the
+# estimated wire loads to the copy that the benches simulate (build/netlist/).
+build/netlist/plain/%.spice: cells/%.sch cells/%.sym xschemrc
+	@mkdir -p build/netlist/plain $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist/plain -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; rm -f $@; exit 1; }
 	@! grep -En '(^| )net[0-9]+( |$$)' $@ || { echo "$*: a device pin is on no named net" >&2; rm -f $@; exit 1; }
+
+build/netlist/%.spice: build/netlist/plain/%.spice wireload.py
+	$(PYTHON) wireload.py $< $@
+
+# The core's layout: layout/roubiq_core.tcl draws it with the kit's device procedures;
+# signoff/roubiq_core.toml checks it (DRC, LVS against the plain netlists, extraction).
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/roubiq_core.gds
+build/layout/roubiq_core.gds: layout/roubiq_core.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/roubiq_core.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -f $@ || { tail -20 build/layout.log; echo "Magic wrote no $@" >&2; exit 1; }
 
 sim: netlist
 	signoff sim signoff/roubiq.toml $(BENCH) --corner $(CORNER)
 
-signoff: netlist
-	signoff run signoff/roubiq.toml
+# Both configurations, the drawn core (kind analog) and the macro (kind models); the
+# second runs even when the first fails, and either failing fails the target.
+signoff: netlist layout
+	@rc=0; signoff run signoff/roubiq_core.toml || rc=1; \
+	signoff run signoff/roubiq.toml || rc=1; exit $$rc
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The two planted faults that signoff cannot count (signoff/pending, 'tool:'), each
-# applied to a copy and run at tt by tests/faults/standin.sh.
-faults: netlist
-	tests/faults/standin.sh no_startup bias start_us "no figure"
-	tests/faults/standin.sh pd_held_inside wake settle_us "the macro is off"
-
-# pytest first; the sign-off run includes the sequencer's own bench (bench seq).
-test: pytest faults signoff
+# pytest first; the sign-off run includes the sequencer's own bench (bench seq) and
+# the planted faults ([[fault]] in signoff/roubiq.toml).
+test: pytest signoff
 
 clean:
 	rm -rf build

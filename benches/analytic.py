@@ -9,7 +9,7 @@ of $SIGNOFF_HEADER, $SIGNOFF_NETLIST and a bench body:
      and unit MIMs (sizes read from spice/roubiq_core.spice) for their corner values.
 Then (6a) w0 = sqrt(a2*a3*gm2*gm3/(C1*C2)) and (6b) Q = G/(a1*gm1)*sqrt(a2*gm2*C2/
 (a3*gm3*C1)) with a = alpha, gm = Gm of the lone cell, C1 and C2 the MIMs on Z2 and Z3
-plus C_z, G = 1/R. Each output (LP at LPOUT; HP = IHP, BP = IBP1, BS = IBS,
+plus C_z, G = 1/(R + R_src) with R_src the fixture's 100 Ohm input source. Each output (LP at LPOUT; HP = IHP, BP = IBP1, BS = IBS,
 AP = IAP) is fitted by roubiq_meas as in the ac bench: a biquad with a free numerator
 (the cells' delays act as right-half-plane zeros) and one real pole, 10 kHz to 5 MHz;
 a fit that misses its response by more than 2 % rms gives no figure. (Fixed
@@ -94,6 +94,10 @@ def main():
 
     # 2. The macro's five outputs, and the passives' corner values.
     caps, (ra, rb, rw, rl) = core_devices()
+    m = re.search(r"^\.param\s+rsrc\s*=\s*([\d.]+)", (ROOT / "benches/fixture.spice").read_text(), re.M)
+    if not m:
+        die("benches/fixture.spice has no .param rsrc")
+    rsrc = float(m.group(1))
     sizes = sorted({(w, l_) for _, w, l_ in caps})
     lone = [f"Vcap{i} cn{i} 0 DC 0 AC 1\nXcap{i} cn{i} 0 sky130_fd_pr__cap_mim_m3_1 "
             f"W={w} L={l_} MF=1 m=1" for i, (w, l_) in enumerate(sizes)]
@@ -104,7 +108,7 @@ def main():
 .options reltol=1e-6
 Vdd VDD 0 {{vdd}}
 Vpd PD 0 0
-Vin VIN REF DC 0 AC 1
+Vin VINS REF DC 0 AC 1
 {chr(10).join(lone)}
 .control
 op
@@ -141,7 +145,8 @@ write analytic.raw lp hp bp bs ap rval {' '.join(f'c{i}' for i in range(len(size
     except KeyError:
         die("spice/roubiq_core.spice has no MIM on Z2 or Z3")
     w0 = np.sqrt(alpha * alpha * gm * gm / (c1 * c2))
-    q = (1.0 / r_val) / (alpha * gm) * np.sqrt(c2 / c1)
+    # R_src (the fixture's 100 Ohm input source) adds to R (finding V3).
+    q = (1.0 / (r_val + rsrc)) / (alpha * gm) * np.sqrt(c2 / c1)
     f0 = w0 / (2 * np.pi)
     print(f"eq_f0_mhz = {f0 / 1e6:.5f}")
     print(f"eq_q = {q:.5f}")

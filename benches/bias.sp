@@ -4,14 +4,16 @@ ROUBIQ bias: start-up of the constant-gm bias after PD release and after supply 
 *   a: VDD on, PD high until 2 us, then released
 *   b: PD low, VDD ramps from 0 at 1 us to its value at 2 us (1 us ramp)
 *   c: PD low, VDD ramps from 0 at 1 us to its value at 101 us (100 us ramp)
-* start_us, once per case: from PD's release, or the ramp's end, to the last exit of
-* IB1's current from +-1 % of its reference. Reference apart from the transient: the
-* operating point with every supply on and PD low. No figure is printed for a case
-* whose reference is under 2 uA or whose late mean (last 10 us) is more than 2 % off
-* it (a bias that stays off prints nothing). Also per case, startup_final_pa: the
-* start-up's injection once on (drain currents of the injector switches MN12S and
-* MN7S, late mean), against finding R7's bound of 0.1 % of the reference. The device
-* names are the schematic's; cgm_bias is not drawn. Post script: benches/bias_post.py.
+* start_us, once per case: from PD's release (case a), or from VDD reaching 1.62 V
+* (cases b and c, finding S9), to the last exit of IB1's current from +-1 % of its
+* reference. Reference apart from the transient: the operating point with every
+* supply on and PD low. A bias that never settles (a reference under 2 uA, or a late
+* mean, last 10 us, more than 2 % off the reference) prints as start_us the time from
+* the event to the end of the run, which fails the row, and the log says that it is a
+* bound (architecture, Measuring). Also per case, startup_final_pa: the start-up's
+* injection once on (drain currents of the injector switches MN12S and MN7S, late
+* mean), against finding R7's bound of 0.1 % of the reference. The device names are
+* the schematic's; cgm_bias is not drawn. Post script: benches/bias_post.py.
 .options reltol=1e-5 abstol=1e-13
 .subckt bias_load VDD PD PDB
 Xb VDD 0 PD PDB IB1 IB2 IB3 IB4 BIAS_OK cgm_bias
@@ -38,7 +40,7 @@ Xc VDDC PDC VDDC bias_load
 op
 let iref_ua = i(v.xa.vr1) * 1e6
 echo "ref_bias_ua = $&iref_ua"
-save v.xa.vr1#branch v.xb.vr1#branch v.xc.vr1#branch
+save v.xa.vr1#branch v.xb.vr1#branch v.xc.vr1#branch v(vddb) v(vddc)
 save @m.xa.xb.xmn12s.msky130_fd_pr__nfet_01v8[id] @m.xa.xb.xmn7s.msky130_fd_pr__nfet_01v8[id]
 save @m.xb.xb.xmn12s.msky130_fd_pr__nfet_01v8[id] @m.xb.xb.xmn7s.msky130_fd_pr__nfet_01v8[id]
 save @m.xc.xb.xmn12s.msky130_fd_pr__nfet_01v8[id] @m.xc.xb.xmn7s.msky130_fd_pr__nfet_01v8[id]
@@ -49,6 +51,6 @@ let ic = i(v.xc.vr1)
 let sa = abs(@m.xa.xb.xmn12s.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xa.xb.xmn7s.msky130_fd_pr__nfet_01v8[id])
 let sb = abs(@m.xb.xb.xmn12s.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xb.xb.xmn7s.msky130_fd_pr__nfet_01v8[id])
 let sc = abs(@m.xc.xb.xmn12s.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xc.xb.xmn7s.msky130_fd_pr__nfet_01v8[id])
-write bias.raw ia ib ic sa sb sc
+write bias.raw ia ib ic sa sb sc v(vddb) v(vddc)
 .endc
 .end

@@ -1,5 +1,6 @@
 ROUBIQ cell: a lone ZC-CFTA on the constant-gm bias, its terminal figures
-* cgm_bias feeds the cell from IB1 (IB2..IB4 into receiving diodes). REF = VDD/2,
+* cgm_bias feeds the cell from IB1 (IB2..IB4 into receiving diodes). REF = VDD/2
+* behind 10 Ohm with 100 pF,
 * PD low, clamp off. Z is driven by a source at REF (Vz), every output is read by a
 * 0 V source at REF, F is fed by a current source and held by the cell's own loop.
 * Two AC runs, 1 kHz to 1 GHz:
@@ -17,7 +18,10 @@ ROUBIQ cell: a lone ZC-CFTA on the constant-gm bias, its terminal figures
 .param rbl=27.5
 .options reltol=1e-6
 Vdd VDD 0 {vdd}
-Eref REF 0 VDD 0 0.5
+* REF as the macro sees it (benches/fixture.spice): VDD/2 behind 10 Ohm, 100 pF
+Eref REFS 0 VDD 0 0.5
+Rref REFS REF 10
+Cref REF 0 100p
 Vpdb PDB 0 {vdd}
 Xbias VDD 0 0 PDB IB1 IB2 IB3 IB4 BIAS_OK cgm_bias
 XD2 IB2 IB2 0 0 sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

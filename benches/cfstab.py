@@ -88,7 +88,7 @@ alter {i}=0""")
 .include {ROOT / 'benches/fixture.spice'}
 Vdd VDD 0 {{vdd}}
 Vpd PD 0 0
-Vin VIN REF 0
+Vin VINS REF 0
 .control
 op
 if -i(vdd) < 100e-6

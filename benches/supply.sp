@@ -1,14 +1,14 @@
 ROUBIQ supply: VDD current while filtering and in power-down, from one transient
-* VIN = REF + 40 mV DC. PD low from 0 to 30 us, high from 30 to 60 us.
+* The input source is REF + 40 mV DC (through 100 Ohm to VIN, benches/fixture.spice). PD low from 0 to 30 us, high from 30 to 60 us.
 * i_active_ua: mean VDD current over 20 to 30 us; i_pd_ua: mean over 50 to 60 us.
 * Reference apart from the transient: the operating point with PD low gives the
 * steady LPOUT step. No figure is printed unless that step is at least 20 mV (the
 * macro is on) and the transient's mean LPOUT over 20 to 30 us is within 2 % of it.
 .include fixture.spice
-.options reltol=1e-5 vntol=1e-8 abstol=1e-13
+.options reltol=1e-5 vntol=1e-8 abstol=1e-12
 Vdd VDD 0 {vdd}
 Vpd PD 0 DC 0 PWL(0 0 30u 0 30.01u {vdd})
-Vin VIN REF 40m
+Vin VINS REF 40m
 .control
 op
 let ref_mv = (v(lpout) - v(ref)) * 1e3

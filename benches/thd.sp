@@ -5,10 +5,10 @@ ROUBIQ thd: 100 kHz, 40 mV peak at VIN, THD of LPOUT from a coherent FFT
 * takes lp_thd_dbc over harmonics 2 to 9 with roubiq_meas, and refuses a record whose
 * fundamental is more than 20 % off 40 mV (a dead macro prints no figure).
 .include fixture.spice
-.options reltol=1e-5 vntol=1e-8 abstol=1e-13 chgtol=1e-17
+.options reltol=1e-5 vntol=1e-8 abstol=1e-12 chgtol=1e-17
 Vdd VDD 0 {vdd}
 Vpd PD 0 0
-Vin VIN REF DC 0 SIN(0 40m 100k)
+Vin VINS REF DC 0 SIN(0 40m 100k)
 .control
 op
 let ivdd_ua = -i(vdd) * 1e6

@@ -1,6 +1,6 @@
 ROUBIQ wake: PD release with a 40 mV DC input, bias start-up included, READY from the sequencer
 * PD is high from the start (everything off, Z2 and Z3 clamped, LPOUT at REF) and falls
-* at 1 us; the run ends 30 us later. VIN = REF + 40 mV throughout. wake_seq
+* at 1 us; the run ends 30 us later. The input source is REF + 40 mV throughout (100 Ohm to VIN). wake_seq
 * (rtl/wake_seq.sv through Verilator and d_cosim) sees PD and a 10 MHz digital clock
 * (d_osc: no analog edges to slow the solver); its power-on reset is high for the
 * first 0.5 us. The post script (benches/wake_post.py) prints, from PD's release:
@@ -8,16 +8,18 @@ ROUBIQ wake: PD release with a 40 mV DC input, bias start-up included, READY fro
 *   ready_margin_us  READY's rise minus that settling time
 *   bias_ok_us, clamp_us, ready_us: when BIAS_OK rises, CLAMP falls, READY rises
 * Reference apart from the transient: the operating point with PD low (the macro on)
-* gives the steady step. No figure is printed unless that step is at least 20 mV and
-* the late mean (21 to 31 us) is within 2 % of it (finding R8). Tolerances fine enough
+* gives the steady step. A macro that never settles (that step under 20 mV, or a late
+* mean, 21 to 31 us, more than 2 % off it) prints as settle_us the time from the
+* release to the end of the run, which fails the row; the log says that it is a bound
+* (finding R8, architecture, Measuring). Tolerances fine enough
 * for the 0.4 mV band (finding R9). KLU solved this run in 44 s at tt against 82 s
 * with the default Sparse solver, with the same figures to the last digit printed
 * (first ZC-CFTA; design notes, Benches).
 .include fixture.spice
-.options reltol=1e-5 vntol=1e-8 abstol=1e-13 chgtol=1e-17 klu
+.options reltol=1e-5 vntol=1e-8 abstol=1e-12 chgtol=1e-17 klu
 Vdd VDD 0 {vdd}
 Vpd PD 0 DC 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
-Vin VIN REF 40m
+Vin VINS REF 40m
 * The sequencer and its bench-side clock and power-on reset.
 Vpor POR 0 PWL(0 {vdd} 0.5u {vdd} 0.501u 0)
 Aclk 0 dclk seq_clk
@@ -32,10 +34,6 @@ Aseq_out [dready] [READY] seq_out
 op
 let ref_mv = (v(lpout) - v(ref)) * 1e3
 echo "ref_step_mv = $&ref_mv"
-if abs(ref_mv) < 20
-  echo "ERROR: LPOUT step at the operating point is $&ref_mv mV: the macro is off"
-  quit 1
-end
 * only what the figures need is kept (kit notes: save only the nodes needed)
 save v(lpout) v(ref) v(ready) v(xdut.bias_ok) v(xdut.clamp) v(pd)
 tran 10n 31u 0 10n
