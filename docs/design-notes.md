@@ -7,7 +7,7 @@ figures are those the decks printed then); runs
 named "signoff sim BENCH" are `signoff sim signoff/roubiq.toml BENCH --corner tt`; runs
 named "CI" are the sign-off run of .ci/run.
 
-## Issue: first cut at typical
+## First cut at typical
 
 ### wake_seq
 - READY random at power-up. The own bench (rtl/run_tb.sh), 5 of 8 seeds: READY high
@@ -165,7 +165,7 @@ i_active 473.2 uA, thd -63.3 dBc at tt (signoff sim of each bench). Left open: t
 input is 2.4 kOhm at 10 MHz at tt (budget under 1 kOhm), as before; MB2 sits at the
 edge of saturation at fast_hot (-10 mV).
 
-### Mismatch (not fixed in this issue)
+### Mismatch (not fixed in the first cut)
 - lp_q_mismatch has no figure: 9 of 50 samples at tt give no fit (the free-numerator fit
   misses LPOUT by 2.4 to 29.5 % rms) and 12 of the 41 that fit lie outside 0.60 to 0.81
   (Q 0.5999 to 0.916; third sign-off run and the final .ci/run alike). Cause, read at
@@ -173,7 +173,7 @@ edge of saturation at fast_hot (-10 mV).
   the ac deck printing node voltages): DC offset currents of several uA into Z1 flow
   through R (21 kOhm) and put up to 144 mV on X1's OTA input, near the end of its
   linear range; Z2, Z3 and LPOUT move by up to 170 mV and the supply current from 338
-  to 516 uA. Fix: not made here; the mismatch issue takes it up (pending).
+  to 516 uA. Fix: not made in the first cut; taken up in "Corners, mismatch and the drawn core" below.
 
 ### Measurement, second round
 - The ac fit with a fixed low-pass numerator and one real pole put that pole at about
@@ -215,6 +215,57 @@ edge of saturation at fast_hot (-10 mV).
   patch to a copy and runs its bench at tt (make faults, in make test).
 - Run time: the whole sign-off run (`signoff run signoff/roubiq.toml`, 8 cores, the
   schematic, 5 corners, 50 mismatch samples of ac, two faults) took 4 min 16 s, 4 min
-  9 s and 6 min 37 s for the first, second and third runs of this issue (`time`, this
+  9 s and 6 min 37 s for the first, second and third runs of the first cut (`time`, this
   machine; the third with the second ZC-CFTA); the longest bench at one corner
   is wake (above).
+
+## Corners, mismatch and the drawn core
+
+Runs named "signoff sim BENCH, CORNERS" are `signoff sim signoff/roubiq.toml BENCH
+--corner CORNERS --samples 0` on this machine while other runs shared its 8 cores
+(times are wall-clock under that load).
+
+### Review repairs (S2, S3, S5, S9)
+- Dead circuits printed no figure (S2): the bias and wake benches stopped with no
+  value when the bias stayed off or the macro was held off, and signoff counts a row
+  with no value as an error, not a catch, so both planted faults stood as 'tool:' rows
+  with a stand-in script. Cause: the first cut's measuring rule (print nothing) was
+  wrong, not signoff. Fix: bias_post.py and wake_post.py print, for a circuit that
+  never settles, the time from the event to the end of the run (129 us for the
+  bias's PD release, 30 us for wake), which fails the row, with a log line saying it
+  is a bound; wake.sp no longer quits on a zero reference step. The stand-in script
+  and `make faults` are gone; no_startup and pd_held_inside are ordinary [[fault]]
+  entries. A READY that never rises still ends the wake run with an error, since no
+  bound of it can fail ready_after_settle.
+- Real bench sources (S3, V3): VIN now comes from 100 Ohm (rsrc in
+  benches/fixture.spice) and REF is VDD/2 behind 10 Ohm with 100 pF, in every bench
+  that feeds the macro or a cell; analytic's Q takes G = 1/(R + R_src). Q at tt moved
+  from 0.70697 to 0.70351 when the source went from 0 to 100 Ohm, a ratio of 0.9951
+  (-0.49 %; signoff sim ac, tt, `--at rsrc=0,100`, with wire loads).
+- Estimated wire loads (S5, V2): wireload.py adds 0.8 fF a device terminal from every
+  signal net to VSS at `make netlist` (xschem's plain netlist stays in
+  build/netlist/plain/ for LVS). loop_excess then read 0.0250 rad at tt and 0.0199 to
+  0.0250 over the five corners (signoff sim cell, five corners), against 0.02: it
+  fails, as the review foresaw, until the mismatch redesign's phase lead.
+- Supply ramps counted from their end (S9): the 100 us ramp printed 0.0. Fix: the
+  ramp cases count from VDD reaching 1.62 V, read from the saved supply.
+- The REF network made the wake bench slow: 7 min 9 s at tt (51 s before; signoff sim
+  wake, tt). A copy without wire loads took 7 min 55 s and a copy with the ideal REF
+  1 min 39 s, so the cause is the REF's 100 pF behind 10 Ohm under abstol 1e-13.
+  abstol 1e-12 (ngspice's default) took it to 2 min 19 s with settle_us 2.5872 us
+  against 2.5867 us at 1e-13 (abstol 1e-11: 1 min 59 s, 2.5805 us; gear integration:
+  3 min 1 s). wake, thd and supply now use abstol 1e-12; thd and supply take 64 s at
+  tt. The wake bench stays over the 60 s goal (pending).
+
+### op bench (R5, R6)
+- benches/op.py walks the macro's hierarchy from the netlist that signoff simulates,
+  runs one operating point and prints each block's least Vds - Vdsat over the devices
+  that carry current and should be saturated (diodes, pd_logic and a listed few that
+  run out of saturation by design are left out), and counts gates that reach no
+  drain, source, resistor or driven pin. First cut (signoff sim op, five corners):
+  floating_gates 0; least headroom 113.8 mV at tt, 97.1 mV at slow_cold, -19.4 mV at
+  slow_hot (out_stage MP3C), 36.1 mV at fast_cold (zc_cfta's n-side mirror units),
+  -258.5 mV at fast_hot (out_stage MP3C; also MPBC -201 mV, cgm_bias MP4 -67 mV,
+  zc_cfta MB2 -9.7 mV). The first listing counted the start-up's switches and the
+  BIAS_OK comparator (-740 mV, MP18) and pd_logic's gates at 125 C leakage: they are
+  switches by design and are left out by name.
