@@ -4,6 +4,7 @@
 #   make signoff                 the whole check: signoff run of roubiq_core.toml and roubiq.toml
 #   make test                    pytest, then the sign-off run (its planted faults included)
 #   make layout                  the core's layout (Magic) into build/layout/
+#   make crossings               the crossing corners, once, outside CI
 SHELL := /bin/bash
 CELLS   := zc_cfta cgm_bias out_stage pd_logic
 BENCH   ?= ac
@@ -13,7 +14,7 @@ XSCHEM  := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
 .PRECIOUS: build/netlist/plain/%.spice
-.PHONY: netlist cosim seq-tb sim signoff test pytest clean layout
+.PHONY: netlist cosim seq-tb sim signoff test pytest clean layout crossings
 netlist: $(NETLISTS) cosim
 
 # The sequencer for d_cosim: Verilator through ngspice's vlnggen (it names the library
@@ -49,6 +50,10 @@ build/layout/roubiq_core.gds: layout/roubiq_core.tcl
 	@mkdir -p build/layout
 	$(MAGIC) layout/roubiq_core.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -f $@ || { tail -20 build/layout.log; echo "Magic wrote no $@" >&2; exit 1; }
+
+# Crossings, run once outside CI and recorded in docs/design-notes.md.
+crossings: netlist
+	signoff run signoff/crossings.toml --only spec --out build/signoff/crossings
 
 sim: netlist
 	signoff sim signoff/roubiq.toml $(BENCH) --corner $(CORNER)

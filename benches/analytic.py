@@ -27,7 +27,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from roubiq_meas import SpiceError, fit_biquad, read_raw, run_deck  # noqa: E402
+from roubiq_meas import SpiceError, fit_biquad, read_raw, fixture_text, run_deck  # noqa: E402
 
 
 def die(msg):
@@ -104,7 +104,7 @@ def main():
     lone.append(f"Vres rn 0 DC 0 AC 1\nXres rn 0 0 sky130_fd_pr__res_high_po W={rw} "
                 f"L={rl} mult=1 m=1")
     ac_body = f"""
-.include {ROOT / 'benches/fixture.spice'}
+{fixture_text(ROOT / 'benches/fixture.spice', netlist)}
 .options reltol=1e-6
 Vdd VDD 0 {{vdd}}
 Vpd PD 0 0

@@ -21,9 +21,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from roubiq_meas import SpiceError, read_raw, run_deck  # noqa: E402
+from roubiq_meas import SpiceError, read_raw, fixture_text, run_deck  # noqa: E402
 
-LOOP_INPUT = "XMA2"      # the loop amplifier's input device; its gate is F
 CELLS = ("x1", "x2", "x3")
 
 
@@ -32,27 +31,63 @@ def die(msg):
     sys.exit(1)
 
 
-def probed_netlist(text):
-    """The netlist with zc_cfta's loop broken at LOOP_INPUT's gate."""
-    m = re.search(r"^\.subckt\s+zc_cfta\b.*?^\.ends\b[^\n]*$", text, re.I | re.M | re.S)
-    if not m:
-        die("no .subckt zc_cfta in the netlist")
-    block = m.group(0)
+def subckt_blocks(text):
+    """(start, end, name) of every .subckt ... .ends block in text."""
+    return [(m.start(), m.end(), m.group(1).lower()) for m in re.finditer(
+        r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*$", text, re.I | re.M | re.S)]
+
+
+def break_loop(block, f_net, gc_net, cfp, suffix):
+    """block with every MOSFET whose gate is on f_net and whose drain or source is on
+    gc_net (the loop amplifier's input device, however many fingers or pieces it was
+    drawn in) moved to gate cfp, and the two probe sources added before .ends."""
     lines = block.split("\n")
     hits = 0
     for k, ln in enumerate(lines):
         tok = ln.split()
-        if tok and tok[0].upper() == LOOP_INPUT.upper():
-            if len(tok) < 5 or tok[2].upper() != "F":
-                die(f"{LOOP_INPUT}'s gate is not on F: {ln[:60]}")
-            tok[2] = "cfp"
+        if (len(tok) >= 6 and tok[0][0] in "xX" and "fet" in ln
+                and tok[2].lower() == f_net.lower()
+                and gc_net.lower() in (tok[1].lower(), tok[3].lower())):
+            tok[2] = cfp
             lines[k] = " ".join(tok)
             hits += 1
-    if hits != 1:
-        die(f"found {hits} devices named {LOOP_INPUT} in zc_cfta")
-    probes = ["Vcfprobe cfp F DC 0 AC 0", "Icfprobe 0 cfp DC 0 AC 0"]
-    lines = lines[:-1] + probes + lines[-1:]
-    return text[:m.start()] + "\n".join(lines) + text[m.end():]
+    if hits == 0:
+        die(f"no device with its gate on {f_net} and a drain or source on {gc_net}")
+    probes = [f"Vcfprobe{suffix} {cfp} {f_net} DC 0 AC 0",
+              f"Icfprobe{suffix} 0 {cfp} DC 0 AC 0"]
+    return "\n".join(lines[:-1] + probes + lines[-1:])
+
+
+def probed_netlist(text):
+    """The netlist with each cell's follower loop broken at the loop amplifier's input,
+    and the probe names of each cell: (netlist, {cell: (probe node, voltage source for
+    i(), current source and voltage source for alter)}).
+
+    The loop runs F -> loop amplifier (input device: gate on F, drain or source on GC)
+    -> GC -> common-gate MC -> F. The break is found by those two nets, never by a
+    device name (finding S8): on the schematic they are zc_cfta's nets F and GC; on the
+    extracted core (one flat roubiq_core) they are the labelled nets F1..F3 and
+    X1_GC..X3_GC, which the layout carries."""
+    blocks = subckt_blocks(text)
+    core = [b for b in blocks if b[2] == "roubiq_core"]
+    if core and re.search(r"\bx1_gc\b", text[core[0][0]:core[0][1]], re.I):
+        a, b, _ = core[0]
+        block = text[a:b]
+        names = {}
+        for n, c in enumerate(CELLS, 1):
+            block = break_loop(block, f"F{n}", f"x{n}_gc", f"cfp{n}", str(n))
+            names[c] = (f"xdut.xcore.cfp{n}", f"v.xdut.xcore.vcfprobe{n}",
+                        f"i.xdut.xcore.icfprobe{n}", f"v.xdut.xcore.vcfprobe{n}")
+        return text[:a] + block + text[b:], names
+    cells = [b for b in blocks if re.search(r"^\S+.*\bGC\b", text[b[0]:b[1]], re.M)
+             and re.search(r"^\.subckt\s+\S+.*\bF\b", text[b[0]:b[1]], re.I | re.M)]
+    if not cells:
+        die("no cell subcircuit with the nets F and GC, and no extracted roubiq_core")
+    for a, b, name in reversed(cells):
+        text = text[:a] + break_loop(text[a:b], "F", "GC", "cfp", "") + text[b:]
+    names = {c: (f"xdut.xcore.{c}.cfp", f"v.xdut.xcore.{c}.vcfprobe",
+                 f"i.xdut.xcore.{c}.icfprobe", f"v.xdut.xcore.{c}.vcfprobe") for c in CELLS}
+    return text, names
 
 
 def main():
@@ -63,13 +98,13 @@ def main():
     except KeyError as e:
         die(f"{e.args[0]} is not set: run under signoff")
     out.mkdir(parents=True, exist_ok=True)
-    (out / "cells_probed.spice").write_text(probed_netlist(netlist.read_text()))
+    probed, names = probed_netlist(netlist.read_text())
+    (out / "cells_probed.spice").write_text(probed)
     runs = []
     for c in CELLS:
-        v = f"@v.xdut.xcore.{c}.vcfprobe[acmag]"
-        i = f"@i.xdut.xcore.{c}.icfprobe[acmag]"
-        node = f"xdut.xcore.{c}.cfp"
-        src = f"v.xdut.xcore.{c}.vcfprobe"
+        node, src, isrc, vsrc = names[c]
+        v = f"@{vsrc}[acmag]"
+        i = f"@{isrc}[acmag]"
         runs.append(f"""alter {v}=1
 ac dec 40 10k 3G
 let vv = v({node})
@@ -85,7 +120,7 @@ alter {i}=0""")
     deck = f"""* ROUBIQ cfstab
 .include {header}
 .include {out / 'cells_probed.spice'}
-.include {ROOT / 'benches/fixture.spice'}
+{fixture_text(ROOT / 'benches/fixture.spice', netlist)}
 Vdd VDD 0 {{vdd}}
 Vpd PD 0 0
 Vin VINS REF 0

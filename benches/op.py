@@ -28,7 +28,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from roubiq_meas import SpiceError, run_deck  # noqa: E402
+from roubiq_meas import SpiceError, fixture_text, run_deck  # noqa: E402
 
 # Devices out of saturation by design: (subcircuit, device), each with the reason on
 # its sheet. pd_logic is logic and is not judged at all.
@@ -111,10 +111,10 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
     except KeyError as e:
         die(f"{e.args[0]} is not set: run under signoff")
-    text = netlist.read_text()
+    defs = subckts(netlist.read_text())
     for f in ("spice/roubiq_core.spice", "spice/roubiq.spice"):
-        text += "\n" + (ROOT / f).read_text()
-    defs = subckts(text)
+        for name, body in subckts((ROOT / f).read_text()).items():
+            defs.setdefault(name, body)      # a drawn block's extraction comes first
     if "roubiq" not in defs:
         die("no .subckt roubiq")
     top = ["vdd", "0", "vin", "ref", "pd", "lpout", "ihp", "ibp1", "ibp2", "ibs", "iap"]
@@ -142,7 +142,7 @@ def main():
     deck = f"""* ROUBIQ op
 .include {header}
 .include {netlist}
-.include {ROOT / 'benches/fixture.spice'}
+{fixture_text(ROOT / 'benches/fixture.spice', netlist)}
 Vdd VDD 0 {{vdd}}
 Vpd PD 0 0
 Vin VINS REF 0

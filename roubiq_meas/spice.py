@@ -26,3 +26,26 @@ def run_deck(text: str, folder, name: str = "run.sp") -> str:
     if r.returncode != 0 or re.search(r"^(Error|ERROR)", r.stdout + r.stderr, re.M):
         raise SpiceError(f"ngspice failed (exit {r.returncode}); see {log}")
     return r.stdout
+
+
+def fixture_text(fixture, netlist) -> str:
+    """The bench fixture for a command bench's own deck: its includes made absolute,
+    less the include of any SPICE level (spice/*.spice) whose subcircuit the netlist
+    that signoff simulates already defines (a drawn block's extraction), so that no
+    subcircuit is defined twice."""
+    fixture = Path(fixture)
+    defined = {m.group(1).lower() for m in re.finditer(
+        r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.I | re.M)}
+    out = []
+    for ln in fixture.read_text().splitlines():
+        m = re.match(r"\.include\s+(\S+)", ln, re.I)
+        if m:
+            inc = (fixture.parent / m.group(1)).resolve()
+            subs = {s.group(1).lower() for s in re.finditer(
+                r"^\.subckt\s+(\S+)", inc.read_text(), re.I | re.M)}
+            if subs and subs <= defined:
+                out.append(f"* {inc.name}: its subcircuits come from the simulated netlist")
+                continue
+            ln = f".include {inc}"
+        out.append(ln)
+    return "\n".join(out) + "\n"
