@@ -6,7 +6,7 @@
 #   make layout                  the core's layout (Magic) into build/layout/
 #   make crossings               the crossing corners, once, outside CI
 SHELL := /bin/bash
-CELLS   := zc_cfta cgm_bias out_stage pd_logic
+CELLS   := zc_cfta zc_cfta_x1 zc_cfta_x2 zc_cfta_x3 cgm_bias out_stage pd_logic
 BENCH   ?= ac
 CORNER  ?= tt
 PYTHON  ?= python3

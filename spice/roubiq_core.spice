@@ -5,15 +5,19 @@
 *   Z3 --C2-- VSS: BP = Gm3*vZ3;  F2 <- X3.XP1 (+BP);  Z2 --C1-- VSS: LP = Gm2*vZ2
 * Outputs (currents out of the pins, read at REF): ILP = X2.XP1 (to the output stage),
 * IHP = X3.ZC, IBP1 = X2.ZC, IBP2 = X1.ZC, IBS = X1.XP2, IAP = X1.XP3 + X3.XN2.
-* Unused cell outputs go to REF. X1's clamp is held off (Z1 stays on R to VIN).
+* Each cell builds only the outputs that are read (design review S4): zc_cfta_x1, _x2, _x3
+* differ from zc_cfta (all five, the lone-cell bench's cell) only in their output copies. X1's clamp is held off (Z1 stays on R to VIN).
 * Design point: Gm1 = Gm2 = Gm3 = Gm, Gm*R = 1, C1 = 2*C2: Q = 0.707, exact all-pass,
 * w0 = Gm/(sqrt(2)*C2). Sizes of R, C1, C2 and their reasons: below.
 .subckt roubiq_core VDD VSS REF VIN PDI PDB CLAMP CLAMPB IB1 IB2 IB3 ILP IHP IBP1
 + IBP2 IBS IAP
 *   VDD VSS REF IBIAS PD PDB CLAMP CLAMPB F Z ZC XP1 XP2 XP3 XN1 XN2
-X1 VDD VSS REF IB1 PDI PDB VSS VDD F1 Z1 IBP2 F3 IBS IAP REF REF zc_cfta
-X2 VDD VSS REF IB2 PDI PDB CLAMP CLAMPB F2 Z2 IBP1 ILP REF REF F3 REF zc_cfta
-X3 VDD VSS REF IB3 PDI PDB CLAMP CLAMPB F3 Z3 IHP F2 REF REF F1 IAP zc_cfta
+*   zc_cfta_x1: VDD VSS REF IBIAS PD PDB CLAMP CLAMPB F Z ZC XP1 XP2 XP3
+X1 VDD VSS REF IB1 PDI PDB VSS VDD F1 Z1 IBP2 F3 IBS IAP zc_cfta_x1
+*   zc_cfta_x2: VDD VSS REF IBIAS PD PDB CLAMP CLAMPB F Z ZC XP1 XN1
+X2 VDD VSS REF IB2 PDI PDB CLAMP CLAMPB F2 Z2 IBP1 ILP F3 zc_cfta_x2
+*   zc_cfta_x3: VDD VSS REF IBIAS PD PDB CLAMP CLAMPB F Z ZC XP1 XN1 XN2
+X3 VDD VSS REF IB3 PDI PDB CLAMP CLAMPB F3 Z3 IHP F2 F1 IAP zc_cfta_x3
 * R near 1/(alpha*Gm1) (Q = 1/(sqrt(2)*alpha*Gm*R) = 0.707, exact all-pass): res_high_po,
 * 1 um wide like R_B and R_S so that Gm*R is a ratio of like resistors. L=64 (about
 * 21.2 kOhm; alpha*Gm*R = 0.993 against Gm = 46.87 uA/V and alpha 1.000 of the lone
