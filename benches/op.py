@@ -11,7 +11,9 @@ spice/ (so an extracted block, whose devices are renumbered, is walked the same 
 Headroom of a device: |vds| - |vdsat|. It is judged for every device that carries
 current (|id| > 10 nA) and is neither a diode (drain on its gate), nor in TRIODE below
 (the few devices that the sheets run out of saturation on purpose: triode stacks, the
-start-up's switches and the BIAS_OK comparator), nor in pd_logic, which is logic. Prints the least headroom of
+start-up's switches and the BIAS_OK comparator), nor in pd_logic, which is logic, nor
+a unit below the top of a series stack (one long composite device, judged by its top
+unit). Prints the least headroom of
 each block (op_hr_BLOCK_mv) and of all (op_hr_min_mv), with the device in the log.
 
 Floating gates: every MOSFET gate, after flattening, must reach a drain or source, a
@@ -111,7 +113,13 @@ def main():
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
     except KeyError as e:
         die(f"{e.args[0]} is not set: run under signoff")
-    defs = subckts(netlist.read_text())
+    # ngspice cannot address an instance-array name such as XM1_1[1] in @m...[vds]:
+    # the deck simulates a copy whose instance names have their brackets replaced.
+    text = re.sub(r"^(X\S*?)\[(\d+)\]", r"\1_\2_", netlist.read_text(), flags=re.M | re.I)
+    netlist = out / "op_cells.spice"
+    out.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(text)
+    defs = subckts(text)
     for f in ("spice/roubiq_core.spice", "spice/roubiq.spice"):
         for name, body in subckts((ROOT / f).read_text()).items():
             defs.setdefault(name, body)      # a drawn block's extraction comes first
@@ -164,13 +172,16 @@ end
             re.finditer(r"^dev (\d+) (\S+) (\S+) (\S+)\s*$", stdout, re.M)}
     if sorted(vals) != list(range(len(mos))):
         die(f"read {len(vals)} devices' figures for {len(mos)} MOSFETs")
+    # A unit below the top of a series stack (its drain is the source of a device on
+    # the same gate) is part of one long composite device: only the top unit is judged.
+    stacked = {(p[2], p[1]) for _, m, p, *_r in mos}
     worst, low = {}, []
     for k, (path, model, pins, block, inst, sub) in enumerate(mos):
         vds, vdsat, i_d = vals[k]
         if not all(np.isfinite([vds, vdsat, i_d])):
             die(f"{path}: no finite vds, vdsat, id")
         if (abs(i_d) < 10e-9 or pins[0] == pins[1] or (sub, inst) in TRIODE
-                or block in LOGIC):
+                or block in LOGIC or (pins[0], pins[1]) in stacked):
             continue
         hr = (abs(vds) - abs(vdsat)) * 1e3
         if hr < 90:
