@@ -1,6 +1,7 @@
 # roubiq_core: layout of the ROUBIQ filter core (architecture, "Layout of the core").
-# Three ZC-CFTA cells X1..X3, the res_high_po R and the MIM array of C1 and C2, drawn flat
-# in one cell by Magic with the kit's single-device procedures (sky130A.tcl).
+# Three ZC-CFTA cells X1..X3 (zc_cfta_x1, _x2, _x3), the res_high_po R and the MIM array
+# of C1 and C2, drawn flat in one cell by Magic with the kit's single-device procedures
+# (sky130A.tcl).
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
 #         layout/roubiq_core.tcl          (from the project root; writes build/layout/)
 #
@@ -11,14 +12,22 @@
 # column. The MIM array lies at the bottom, then X3, X2, X1 and the input resistor R.
 #
 # Matching (architecture, "Mismatch" and "Layout of the core"):
-# - Every mirror is one multi-finger device: diode and copies share gate, source and
-#   diffusion, and their drain stripes are placed common-centroid (mirror-symmetric
-#   about the middle of the device), so a gradient moves every copy alike. Cascodes,
-#   which set no ratio, are a device each, in the row beside their mirror's.
+# - The undegenerated mirrors (the tail and bias sinks on IBIAS, the VBP sources) are
+#   one multi-finger device each: diode and copies share gate, source and diffusion,
+#   and their drain stripes are placed common-centroid (mirror-symmetric about the
+#   middle of the device), so a gradient moves every copy alike.
+# - A degenerated mirror has a source of its own for each copy, so its copies are
+#   single devices side by side in one row, in the same orientation, with the diode in
+#   the middle; their degeneration resistors are a bank of like bars beside them, in
+#   the same order as the devices and between two dummy bars. Cascodes, which set no
+#   ratio, are a device each, in a row of their own next to their mirror's.
 # - Each OTA pair is ABBA; the halves sit in their own isolated p-wells (one deep
 #   n-well, n-well walls between the islands) because each body is tied to its source.
 # - R and each R_S are single straight res_high_po bars (no bends, no extra heads),
-#   between two dummy bars that give them the same neighbours on both sides.
+#   between two dummy bars that give them the same neighbours on both sides. A long
+#   bias resistor is cut into equal straight bars in series (LVS merges them).
+# - Every res_high_po lies on the p-substrate (its body is VSS in the schematic), so the
+#   p-side mirrors sit on n-well islands beside their resistor banks.
 # - C1 (6 units) and C2 (3 units) share one 3x3 array, C2 on the diagonal so both have
 #   the same centroid and each row and column holds one C2 and two C1 units; a ring of
 #   16 dummy units gives every active unit the same surroundings, and every unit joins
@@ -28,7 +37,8 @@
 # ---------------------------------------------------------------------------------
 # Device groups of zc_cfta: one line a group. W and L per device of the schematic,
 # n devices (units) in parallel, each drawn as nf fingers of W/nf. A resize of the
-# cell is an edit of this table (and of the row plan below if a group is added).
+# cell is an edit of this table and of the passives below (and of the row plan if a
+# group is added).
 #   group  model            W     L    n  nf  D     G      S     B
 set groups {
   MB1    nfet_01v8        10    8     4  1   XB    IBIAS  VSS   VSS
@@ -44,62 +54,60 @@ set groups {
   MNZK   nfet_01v8_lvt    24    1     1  4   Z     REF    YZ    VSS
   MNCK   nfet_01v8_lvt    24    1     1  4   ZC    REF    YC    VSS
   MNRK   nfet_01v8_lvt    4     1     1  1   VBP   REF    XR    VSS
-  MPA    pfet_01v8        0.84  0.3   4  1   UA    DA     VDD   VDD
-  MPP1   pfet_01v8        0.84  0.3   4  1   YP1   DA     VDD   VDD
-  MPP2   pfet_01v8        0.84  0.3   4  1   YP2   DA     VDD   VDD
-  MPP3   pfet_01v8        0.84  0.3   4  1   YP3   DA     VDD   VDD
-  MPAN   pfet_01v8        0.84  0.3   4  1   YA    DA     VDD   VDD
-  MPB    pfet_01v8        0.84  0.3   4  1   UB    DB     VDD   VDD
-  MPN1   pfet_01v8        0.84  0.3   4  1   YN1   DB     VDD   VDD
-  MPN2   pfet_01v8        0.84  0.3   4  1   YN2   DB     VDD   VDD
-  MPBN   pfet_01v8        0.84  0.3   4  1   YB    DB     VDD   VDD
-  MPF    pfet_01v8        0.84  0.3   6  1   YF    VBP    VDD   VDD
-  MPT    pfet_01v8        0.84  0.3   1  1   AT    VBP    VDD   VDD
-  MPR    pfet_01v8        0.84  0.3   1  1   UR    VBP    VDD   VDD
-  MPI    pfet_01v8        0.84  0.3   6  1   UI    PI     VDD   VDD
-  MPZ    pfet_01v8        0.84  0.3   6  1   XZ    PI     VDD   VDD
-  MPC    pfet_01v8        0.84  0.3   6  1   XC    PI     VDD   VDD
-  MPT2   pfet_01v8        3     1     1  1   VCN   VBP    VDD   VDD
-  MPCP   pfet_01v8_hvt    0.84  2.5   1  1   VCP   VCP    VDD   VDD
-  MKA    pfet_01v8        2     0.5   4  1   DA    VCP    UA    VDD
-  MKB    pfet_01v8        2     0.5   4  1   DB    VCP    UB    VDD
-  MKP1   pfet_01v8        2     0.5   4  1   XP1   VCP    YP1   VDD
-  MKP2   pfet_01v8        2     0.5   4  1   XP2   VCP    YP2   VDD
-  MKP3   pfet_01v8        2     0.5   4  1   XP3   VCP    YP3   VDD
-  MKN1   pfet_01v8        2     0.5   4  1   XN1   VCP    YN1   VDD
-  MKN2   pfet_01v8        2     0.5   4  1   XN2   VCP    YN2   VDD
-  MKBN   pfet_01v8        2     0.5   4  1   NQB   VCP    YB    VDD
-  MKAN   pfet_01v8        2     0.5   4  1   NQA   VCP    YA    VDD
+  MPA    pfet_01v8        16    0.3   1  2   UA    DA     SPA   VDD
+  MPP1   pfet_01v8        16    0.3   1  2   UP1   DA     SPP1  VDD
+  MPP2   pfet_01v8        16    0.3   1  2   UP2   DA     SPP2  VDD
+  MPP3   pfet_01v8        16    0.3   1  2   UP3   DA     SPP3  VDD
+  MPAN   pfet_01v8        16    0.3   1  2   UAN   DA     SPAN  VDD
+  MPB    pfet_01v8        16    0.3   1  2   UB    DB     SPB   VDD
+  MPN1   pfet_01v8        16    0.3   1  2   UN1   DB     SPN1  VDD
+  MPN2   pfet_01v8        16    0.3   1  2   UN2   DB     SPN2  VDD
+  MPBN   pfet_01v8        16    0.3   1  2   UBN   DB     SPBN  VDD
+  MFI    pfet_01v8        24    0.3   1  3   UFI   PI     SFI   VDD
+  MFZ    pfet_01v8        24    0.3   1  3   UFZ   PI     SFZ   VDD
+  MFC    pfet_01v8        24    0.3   1  3   UFC   PI     SFC   VDD
+  MPF    pfet_01v8        8     6     6  1   YF    VBP    VDD   VDD
+  MPT    pfet_01v8        8     6     1  1   AT    VBP    VDD   VDD
+  MPR    pfet_01v8        8     6     1  1   UR    VBP    VDD   VDD
+  MPT2   pfet_01v8        8     6     1  1   VCN   VBP    VDD   VDD
+  MPCP   pfet_01v8        0.84  2.5   1  1   VCP   VCP    SCP   VDD
+  MKA    pfet_01v8        24    0.5   1  3   DA    VCP    UA    VDD
+  MKB    pfet_01v8        24    0.5   1  3   DB    VCP    UB    VDD
+  MKP1   pfet_01v8        24    0.5   1  3   XP1   VCP    UP1   VDD
+  MKP2   pfet_01v8        24    0.5   1  3   XP2   VCP    UP2   VDD
+  MKP3   pfet_01v8        24    0.5   1  3   XP3   VCP    UP3   VDD
+  MKN1   pfet_01v8        24    0.5   1  3   XN1   VCP    UN1   VDD
+  MKN2   pfet_01v8        24    0.5   1  3   XN2   VCP    UN2   VDD
+  MKBN   pfet_01v8        24    0.5   1  3   NB    VCP    UBN   VDD
+  MKAN   pfet_01v8        24    0.5   1  3   NA    VCP    UAN   VDD
+  MKF    pfet_01v8        24    0.5   1  3   F     VCP    YF    VDD
+  MKII   pfet_01v8        24    0.5   1  3   PI    VCP    UFI   VDD
+  MKZ    pfet_01v8        24    0.5   1  3   Z     VCP    UFZ   VDD
+  MKC    pfet_01v8        24    0.5   1  3   ZC    VCP    UFC   VDD
   MKR    pfet_01v8        2     0.5   1  1   VBP   VCP    UR    VDD
-  MKF    pfet_01v8        2     0.5   6  1   F     VCP    YF    VDD
-  MKI    pfet_01v8        2     0.5   6  1   PI    VCP    UI    VDD
-  MPZK   pfet_01v8        2     0.5   6  1   Z     VCP    XZ    VDD
-  MPCK   pfet_01v8        2     0.5   6  1   ZC    VCP    XC    VDD
-  MXBN   pfet_01v8_lvt    4     0.5   1  1   NB    VCP    NQB   VDD
-  MXAN   pfet_01v8_lvt    4     0.5   1  1   NA    VCP    NQA   VDD
   MK2    pfet_01v8_lvt    4     0.35  1  1   Z     CLAMPB REF   VDD
-  MNP1   nfet_01v8_lvt    1     0.5   4  1   ZP1   NB     VSS   VSS
-  MNP2   nfet_01v8_lvt    1     0.5   4  1   ZP2   NB     VSS   VSS
-  MNP3   nfet_01v8_lvt    1     0.5   4  1   ZP3   NB     VSS   VSS
-  MNB    nfet_01v8_lvt    1     0.5   4  1   VB    NB     VSS   VSS
-  MNN1   nfet_01v8_lvt    1     0.5   4  1   ZN1   NA     VSS   VSS
-  MNN2   nfet_01v8_lvt    1     0.5   4  1   ZN2   NA     VSS   VSS
-  MNA    nfet_01v8_lvt    1     0.5   4  1   VA    NA     VSS   VSS
-  MND    nfet_01v8_lvt    1     0.5   6  1   VD    D      VSS   VSS
-  MNI    nfet_01v8_lvt    1     0.5   6  1   YI    D      VSS   VSS
+  MNB    nfet_01v8        4     0.5   1  1   VB    NB     SNB   VSS
+  MNP1   nfet_01v8        4     0.5   1  1   VP1   NB     SNP1  VSS
+  MNP2   nfet_01v8        4     0.5   1  1   VP2   NB     SNP2  VSS
+  MNP3   nfet_01v8        4     0.5   1  1   VP3   NB     SNP3  VSS
+  MNA    nfet_01v8        4     0.5   1  1   VA    NA     SNA   VSS
+  MNN1   nfet_01v8        4     0.5   1  1   VN1   NA     SNN1  VSS
+  MNN2   nfet_01v8        4     0.5   1  1   VN2   NA     SNN2  VSS
+  MND    nfet_01v8_lvt    16    1     1  4   VD    D      SND   VSS
+  MNI    nfet_01v8_lvt    16    1     1  4   YI    D      SNI   VSS
+  MLB    nfet_01v8        8     0.5   1  2   NB    VCN    VB    VSS
+  MLP1   nfet_01v8        8     0.5   1  2   XP1   VCN    VP1   VSS
+  MLP2   nfet_01v8        8     0.5   1  2   XP2   VCN    VP2   VSS
+  MLP3   nfet_01v8        8     0.5   1  2   XP3   VCN    VP3   VSS
+  MLA    nfet_01v8        8     0.5   1  2   NA    VCN    VA    VSS
+  MLN1   nfet_01v8        8     0.5   1  2   XN1   VCN    VN1   VSS
+  MLN2   nfet_01v8        8     0.5   1  2   XN2   VCN    VN2   VSS
+  MLD    nfet_01v8        12    0.5   1  3   D     VCN    VD    VSS
+  MNIK   nfet_01v8        12    0.5   1  3   PI    VCN    YI    VSS
   MAL1   nfet_01v8_lvt    1     1     1  1   AL    AL     VSS   VSS
   MAL2   nfet_01v8_lvt    1     1     1  1   GC    AL     VSS   VSS
-  MNCN   nfet_01v8        0.5   20    1  1   VCN   VCN    VSS   VSS
+  MNCN   nfet_01v8        0.5   2     1  1   VCN   VCN    SCN   VSS
   MK1    nfet_01v8_lvt    2     0.35  1  1   Z     CLAMP  REF   VSS
-  MLP1   nfet_01v8        2     0.5   4  1   XP1   VCN    ZP1   VSS
-  MLP2   nfet_01v8        2     0.5   4  1   XP2   VCN    ZP2   VSS
-  MLP3   nfet_01v8        2     0.5   4  1   XP3   VCN    ZP3   VSS
-  MLN1   nfet_01v8        2     0.5   4  1   XN1   VCN    ZN1   VSS
-  MLN2   nfet_01v8        2     0.5   4  1   XN2   VCN    ZN2   VSS
-  MLB    nfet_01v8        2     0.5   4  1   NB    VCN    VB    VSS
-  MLA    nfet_01v8        2     0.5   4  1   NA    VCN    VA    VSS
-  MLD    nfet_01v8        2     0.5   6  1   D     VCN    VD    VSS
-  MNIK   nfet_01v8        2     0.5   6  1   PI    VCN    YI    VSS
   MS1    nfet_01v8        0.42  0.15  1  1   IBIAS PD     VSS   VSS
   MS4    nfet_01v8        0.42  0.15  1  1   NA    PD     VSS   VSS
   MS5    nfet_01v8        0.42  0.15  1  1   NB    PD     VSS   VSS
@@ -116,27 +124,64 @@ set groups {
   MA2    pfet_01v8_lvt    8     0.5   1  2   GC    F      AT    AT
   MC     pfet_01v8_lvt    24    0.35  1  4   D     GC     F     F
 }
-# Passives of the cell and of the core: res_high_po W x L (drawn L - 0.16, the length
-# that Magic adds back at extraction), MIM W x L per unit.
+# Passives of the cell and of the core: res_high_po W x L (as in the schematic; each
+# bar is drawn 0.16 um short, the length that Magic adds back at extraction, and a
+# resistor longer than maxbar is cut into equal bars in series), MIM W x L per unit
+# (plus: top plate).
 #   name  kind  W     L     plus minus
 set passives {
   RS    res   1     67    SB   SA
+  CS    mim   15.5  15.5  SA   SB
   CC    mim   5     5     GC   VSS
+  RPA   res   1     33    VDD  SPA
+  RPP1  res   1     33    VDD  SPP1
+  RPP2  res   1     33    VDD  SPP2
+  RPP3  res   1     33    VDD  SPP3
+  RPAN  res   1     33    VDD  SPAN
+  RPB   res   1     33    VDD  SPB
+  RPN1  res   1     33    VDD  SPN1
+  RPN2  res   1     33    VDD  SPN2
+  RPBN  res   1     33    VDD  SPBN
+  RFI   res   1     24    VDD  SFI
+  RFZ   res   1     24    VDD  SFZ
+  RFC   res   1     24    VDD  SFC
+  RNB   res   1     44.67 SNB  VSS
+  RNP1  res   1     44.67 SNP1 VSS
+  RNP2  res   1     44.67 SNP2 VSS
+  RNP3  res   1     44.67 SNP3 VSS
+  RNA   res   1     44.67 SNA  VSS
+  RNN1  res   1     44.67 SNN1 VSS
+  RNN2  res   1     44.67 SNN2 VSS
+  RND   res   1     20    SND  VSS
+  RNI   res   1     20    SNI  VSS
+  RCP   res   1     100   VDD  SCP
+  RCN   res   1     280   SCN  VSS
   R     res   1     64    VIN  Z1
   CU    mim   30.54 30.54 -    VSS
 }
-# Output copies: the groups that build each mirrored output. A cell that does not
-# build an output drops its groups (design review S4); all else stays identical.
+# The longest bar drawn: R and R_S (about 65 um) stay single bars; only the long bias
+# resistors (RCN) are cut. The resistors that set Gm*R are never cut (architecture,
+# "Layout of the core"): a resize beyond maxbar stops the script.
+set maxbar 100.0
+set straight {R RS}
+# Output copies: the groups that build each mirrored output, and the minus side's
+# diode leg (NA), which only the XN outputs need. A cell drops the groups of every
+# output it does not build (design review S4); all else stays identical.
 set copies {
-  XP1 {MPP1 MKP1 MNP1 MLP1}  XP2 {MPP2 MKP2 MNP2 MLP2}  XP3 {MPP3 MKP3 MNP3 MLP3}
-  XN1 {MPN1 MKN1 MNN1 MLN1}  XN2 {MPN2 MKN2 MNN2 MLN2}
+  XP1       {MPP1 RPP1 MKP1 MNP1 RNP1 MLP1}
+  XP2       {MPP2 RPP2 MKP2 MNP2 RNP2 MLP2}
+  XP3       {MPP3 RPP3 MKP3 MNP3 RNP3 MLP3}
+  XN1       {MPN1 RPN1 MKN1 MNN1 RNN1 MLN1}
+  XN2       {MPN2 RPN2 MKN2 MNN2 RNN2 MLN2}
+  {XN1 XN2} {MPAN RPAN MKAN MNA RNA MLA MS4}
 }
-# The three cells: their nets in zc_cfta's port order, and the copies they build.
+# The three cells: their nets in zc_cfta's port order ("-" for an output that the
+# variant does not build), as in the core's netlist.
 set cellports {VDD VSS REF IBIAS PD PDB CLAMP CLAMPB F Z ZC XP1 XP2 XP3 XN1 XN2}
 set cells {
-  X1 {{VDD VSS REF IB1 PDI PDB VSS VDD F1 Z1 IBP2 F3 IBS IAP REF REF} {XP1 XP2 XP3 XN1 XN2}}
-  X2 {{VDD VSS REF IB2 PDI PDB CLAMP CLAMPB F2 Z2 IBP1 ILP REF REF F3 REF} {XP1 XP2 XP3 XN1 XN2}}
-  X3 {{VDD VSS REF IB3 PDI PDB CLAMP CLAMPB F3 Z3 IHP F2 REF REF F1 IAP} {XP1 XP2 XP3 XN1 XN2}}
+  X1 {VDD VSS REF IB1 PDI PDB VSS   VDD    F1 Z1 IBP2 F3  IBS IAP -  -  }
+  X2 {VDD VSS REF IB2 PDI PDB CLAMP CLAMPB F2 Z2 IBP1 ILP -   -   F3 -  }
+  X3 {VDD VSS REF IB3 PDI PDB CLAMP CLAMPB F3 Z3 IHP  F2  -   -   F1 IAP}
 }
 # C2 on the diagonal of the 3x3 core of the array, C1 elsewhere (rows bottom up).
 set capplan {{C1 C1 C2} {C1 C2 C1} {C2 C1 C1}}
@@ -147,20 +192,29 @@ set capnet {C1 Z2 C2 Z3}
 #   cc G..   one multi-finger device: groups with one gate and source, common-centroid
 #   one G    one group alone          abba A B  two groups A B A in one well (pair)
 #   isl NET {el..}  an isolated p-well island of an iso row, body NET
-#   nw NET {el..}   an n-well island with its body NET       res R / mim C  passives
+#   nw NET {el..}   an n-well island with its body NET
+#   res R..  a bank of res_high_po bars between two dummies    mim C  a MIM cap
+# A degenerated mirror is a res bank and its devices in the same order beside it,
+# diode in the middle.
 set rowplan {
   {n   {cc MB1 MT1 MT2 MNR MNR2 MNZ MNC}}
   {iso {isl SA {{one M1A/a}}} {isl SB {{one M1B}}} {isl SA {{one M1A/b}}} {isl XB {{one MB2}}}}
-  {n   {res RS} {one MNZK} {one MNCK} {one MNRK} {one MK1}}
-  {n   {cc MNP1 MNP2 MNP3 MNB} {cc MNN1 MNN2 MNA} {cc MND MNI} {cc MAL1 MAL2} {one MNCN}
-       {one MS1} {one MS4} {one MS5} {one MS8} {one MS10} {one MS11} {one MS12}}
-  {n   {one MLP1} {one MLP2} {one MLP3} {one MLN1} {one MLN2} {one MLB} {one MLA}
+  {n   {res RS} {mim CS} {one MNZK} {one MNCK} {one MNRK} {one MK1}}
+  {n   {res RNP1 RNP2 RNB RNP3} {one MNP1} {one MNP2} {one MNB} {one MNP3}
+       {res RNN1 RNA RNN2} {one MNN1} {one MNA} {one MNN2}}
+  {n   {one MLP1} {one MLP2} {one MLB} {one MLP3} {one MLN1} {one MLA} {one MLN2}
        {one MLD} {one MNIK}}
-  {p   {cc MPA MPP1 MPP2 MPP3 MPAN} {cc MPB MPN1 MPN2 MPBN} {cc MPF MPT MPR}
-       {cc MPI MPZ MPC} {one MPT2} {one MPCP} {one MXBN} {one MXAN} {one MK2}
-       {one MS2} {one MS3} {one MS6} {one MS7} {one MS9}}
+  {n   {res RND RNI} {one MND} {one MNI} {cc MAL1 MAL2} {res RCN} {one MNCN}
+       {one MS1} {one MS4} {one MS5} {one MS8} {one MS10} {one MS11} {one MS12}}
+  {n   {res RPP1 RPP2 RPA RPP3 RPAN}
+       {nw VDD {{one MPP1} {one MPP2} {one MPA} {one MPP3} {one MPAN}}}
+       {res RPN1 RPB RPN2 RPBN} {nw VDD {{one MPN1} {one MPB} {one MPN2} {one MPBN}}}}
+  {n   {res RFZ RFI RFC} {nw VDD {{one MFZ} {one MFI} {one MFC}}}
+       {res RCP} {nw VDD {{one MPCP}}}}
   {p   {one MKA} {one MKB} {one MKP1} {one MKP2} {one MKP3} {one MKN1} {one MKN2}
-       {one MKBN} {one MKAN} {one MKR} {one MKF} {one MKI} {one MPZK} {one MPCK}}
+       {one MKBN} {one MKAN} {one MKR} {one MKF} {one MKII} {one MKZ} {one MKC}}
+  {p   {cc MPF MPT MPR} {one MPT2} {one MK2} {one MS2} {one MS3} {one MS6} {one MS7}
+       {one MS9}}
   {n   {nw AT {{abba MA1 MA2}}} {nw F {{one MC}}} {mim CC}}
 }
 # Nets drawn wide (supplies), and the labels that benches probe inside each cell
@@ -309,6 +363,26 @@ proc net {inst n} {
   return ${inst}_$n
 }
 
+# An element without the groups that the cell does not build ("" if none is left).
+proc prune {el drop} {
+  switch [lindex $el 0] {
+    cc - res {
+      set keep [list [lindex $el 0]]
+      foreach n [lrange $el 1 end] {if {$n ni $drop} {lappend keep $n}}
+      if {[llength $keep] > 1} {return $keep}
+      return ""
+    }
+    one - mim {if {[lindex [split [lindex $el 1] /] 0] in $drop} {return ""}; return $el}
+    nw - isl {
+      set subs {}
+      foreach sub [lindex $el 2] {set sub [prune $sub $drop]; if {$sub ne ""} {lappend subs $sub}}
+      if {[llength $subs] == 0} {return ""}
+      return [list [lindex $el 0] [lindex $el 1] $subs]
+    }
+    default {return $el}
+  }
+}
+
 # Draw one element at x, y (bottom). Returns its right edge and top.
 proc element {x y el inst} {
   set kind [lindex $el 0]
@@ -368,25 +442,51 @@ proc element {x y el inst} {
       return [list [expr {$xe-1.2}] $top $y1 $y2]
     }
     res {
-      # A straight bar between two dummy bars; dummies have both heads on VSS.
-      lassign [dict get $::pas [lindex $el 1]] - w l p m
-      set lb [expr {$l-0.16}]
-      set bars [list [list VSS VSS -0.7] [list [net $inst $p] [net $inst $m] 0] [list VSS VSS 0.7]]
+      # A bank of like bars, bottom up in the order given, between two dummy bars
+      # whose heads are on VSS. A resistor longer than maxbar is cut into equal bars
+      # that a local-interconnect strap joins head to head (alternate ends). Each bar's
+      # terminals take a slot of their own along the heads, so that the metal-2 stubs
+      # of the lower bars pass the upper bars' contacts.
+      set bars {}
+      set lmax 0
+      foreach r [lrange $el 1 end] {
+        lassign [dict get $::pas $r] - w l p m
+        set k [expr {int(ceil($l/$::maxbar - 1e-9))}]
+        if {$k > 1 && $r in $::straight} {error "$r (L = $l) would be cut: raise maxbar"}
+        set lb [expr {$l/$k-0.16}]
+        set lmax [expr {max($lmax,$lb)}]
+        for {set j 0} {$j < $k} {incr j} {
+          set n1 [expr {$j == 0 ? [net $inst $p] : ""}]
+          set n2 [expr {$j == $k-1 ? [net $inst $m] : ""}]
+          # Odd bars of a cut resistor run right to left.
+          if {$j % 2} {lassign [list $n2 $n1] n1 n2}
+          lappend bars [list $n1 $n2 $lb $w [expr {$j < $k-1 ? ($j % 2 ? "l" : "r") : ""}]]
+        }
+      }
+      set bars [concat [list [list VSS VSS $lmax $w ""]] $bars [list [list VSS VSS $lmax $w ""]]]
+      set nb [llength $bars]
+      set hd [expr {0.76+0.7*($nb-1)}]
+      set x1 [expr {$x+$hd}]
       set yb [expr {$y+0.2}]
+      set i 0
       foreach bar $bars {
-        lassign $bar n1 n2 off
-        set x1 [expr {$x+2.16}]; set x2 [expr {$x1+$lb}]
+        lassign $bar n1 n2 lb w strap
+        set x2 [expr {$x1+$lb}]
         rect xhrpoly $x1 $yb $x2 [expr {$yb+$w}]
         rect xpc $x $yb $x1 [expr {$yb+$w}]
-        rect xpc $x2 $yb [expr {$x2+2.16}] [expr {$yb+$w}]
-        foreach xh [list [expr {$x+1.08+$off}] [expr {$x2+1.08+$off}]] nn [list $n1 $n2] {
+        rect xpc $x2 $yb [expr {$x2+$hd}] [expr {$yb+$w}]
+        foreach xh [list [expr {$x+0.38+0.7*$i}] [expr {$x2+0.38+0.7*$i}]] nn [list $n1 $n2] {
+          if {$nn eq ""} continue
           bx [expr {$xh-0.3}] [expr {$yb+$w/2-0.085}] [expr {$xh+0.3}] [expr {$yb+$w/2+0.085}]
           sky130::mcon_draw horz
           v1 $xh [expr {$yb+$w/2}]; stub $nn $xh [expr {$yb+$w/2}]
         }
+        if {$strap eq "r"} {rect li [expr {$x2+0.1}] [expr {$yb+$w}] [expr {$x2+$hd-0.1}] [expr {$yb+$w+0.8}]}
+        if {$strap eq "l"} {rect li [expr {$x+0.1}] [expr {$yb+$w}] [expr {$x1-0.1}] [expr {$yb+$w+0.8}]}
         set yb [expr {$yb+$w+0.8}]
+        incr i
       }
-      return [list [expr {$x+$lb+4.32}] [expr {$yb}] $y [expr {$yb}]]
+      return [list [expr {$x1+$lmax+$hd}] [expr {$yb}] $y [expr {$yb}]]
     }
     mim {
       # A MIM cap: top plate by a metal-4 tab and via3/via2 to a stub above the plate,
@@ -445,8 +545,9 @@ proc channel {y0} {
   return $y
 }
 
-# Draw one row of elements at y. Rows in p-substrate get a VSS tap column at their
-# left end and every 40 um; n-well rows are covered by one n-well at VDD with taps.
+# Draw one row of elements at y. Rows in p-substrate get a VSS tap column before each
+# element (so every device of a row has the same neighbour on its left); n-well rows
+# are covered by one n-well at VDD with taps.
 proc row {kind els y inst} {
   set x 0.0; set top $y; set taps {}; set walls {}
   set y1 1e9; set y2 -1e9
@@ -573,18 +674,18 @@ set y [expr {$arry+6.0}]
 # 2:1 of the units. X1 last, beside the input resistor R.
 set rowright 0
 foreach inst {X3 X2 X1} {
-  set pmap [lindex [dict get $cells $inst] 0]; set built [lindex [dict get $cells $inst] 1]
+  set pmap [dict get $cells $inst]
   set drop {}
-  foreach {o gs} $copies {if {$o ni $built} {lappend drop {*}$gs}}
+  foreach {outs gs} $copies {
+    set built 0
+    foreach o $outs {if {[lindex $pmap [lsearch -exact $cellports $o]] ne "-"} {set built 1}}
+    if {!$built} {lappend drop {*}$gs}
+  }
   foreach rp $rowplan {
     set kind [lindex $rp 0]; set els {}
     foreach el [lrange $rp 1 end] {
-      if {[lindex $el 0] eq "cc"} {
-        set keep {cc}
-        foreach n [lrange $el 1 end] {if {$n ni $drop} {lappend keep $n}}
-        if {[llength $keep] > 1} {lappend els $keep}
-      } elseif {[lindex $el 0] eq "one" && [lindex $el 1] in $drop} {
-      } else {lappend els $el}
+      set el [prune $el $drop]
+      if {$el ne ""} {lappend els $el}
     }
     lassign [row $kind $els $y $inst] xr y
     set rowright [expr {max($rowright,$xr)}]

@@ -269,3 +269,68 @@ Runs named "signoff sim BENCH, CORNERS" are `signoff sim signoff/roubiq.toml BEN
   zc_cfta MB2 -9.7 mV). The first listing counted the start-up's switches and the
   BIAS_OK comparator (-740 mV, MP18) and pd_logic's gates at 125 C leakage: they are
   switches by design and are left out by name.
+
+### zc_cfta for mismatch (cell run: build/runs/zc_cfta/, not committed)
+Hand budget (before any change), from the signal flow: each output gain is the mean of
+a p copy of DA (or DB) and an n copy of NB (or NA) fed by MPBN (MPAN), so each copy's
+small-signal error counts one half, and MPBN/MPAN is shared by all outputs of a sign;
+alpha is two cascaded copies (D to MNI, n; PI to MFZ, p). With the weights of Q
+(architecture, Mismatch) and gains at 2 %, alphas at 1.7 %: sqrt(14.3) = 3.8 % before
+R (0.26 %) and the bias. Offsets: Z3 collects 2 sources, Z1 4 (times R), Z2 7, the LP
+current 8; Z2 <= 20 mV needs sigma <= 0.355 uA a source. The first cut's copies: p
+9.2 %, n (lvt) 9.4 %, MPR (one 0.25 um^2 unit) into MPF about 14 %, which put the Z
+offset current at sigma 1.9 uA.
+1. pfet 4/1 units with 21.8 kOhm degeneration: DA at 0.39 V at tt, the pair in triode
+   (a long-L pfet's |Vth| is 1.05 V). Rejected.
+2. pfet 12/0.3, nfet 8/1, no C_S: works, but the loop excess phase was 0.095 rad
+   (degenerated nodes count 1 + gm*R times their capacitance). Rejected.
+3. pfet 8/0.3, nfet 4/0.5, D mirror lvt 16/1, C_S 12 to 15 um across R_S: excess 0.004
+   to 0.018 rad over the corners, per-output gain sigma 0.21 to 0.31 %, alpha 0.74 %,
+   Z offset current 0.31 uA (lone-cell mismatch deck, 24 samples); MNIK and MLD out of
+   saturation at the slow corners and fast_hot. Then one VCN, 0.1 V across the n-side
+   degeneration, a wider PI, cascodes 24/0.5: alpha 0.999 at every corner.
+4. With those cells in X1..X3 (signoff sim ac, tt, 50 samples): Q 0.696 to 0.758, all
+   50 inside, sigma(ln Q) 2.29 %; Z offsets sigma 10.6, 14.1, 9.5 mV; but gm_vdd 3.3 %:
+   the degenerated diodes left the pair 0.2 V of Vds at 1.62 V.
+5. Final of this round (P3): p-side degeneration 10.7 kOhm (0.07 V), pfet 16/0.3,
+   C_S 15.5 um, and three cells that build only their read outputs (zc_cfta_x1 XP1-3,
+   _x2 XP1 and XN1, _x3 XP1, XN1, XN2; S4). signoff sim ac, tt, 50 samples: lp_q 0.6679
+   to 0.7375, all 50 inside, mean 0.7065, sigma(ln Q) 2.72 %; Z1, Z2, Z3 offsets sigma
+   9.2, 14.0, 7.6 mV; LPOUT offset sigma 20.1 mV; out_margin_ua least 0.16 uA; supply
+   at the operating point mean 403 uA, sigma 24 uA (mostly the bias). Five corners
+   (signoff sim cell): loop_excess 0.0069 (tt), -0.0011, 0.0108, -0.0137 (slow_hot),
+   0.0163 (fast_cold) rad; gm_vdd 0.328 % at tt (the row's 0.2 % is missed: the
+   degenerated DA/DB diodes leave the pair about 0.25 V of Vds at 1.62 V); cfstab 79.1
+   to 82.8 deg; thd -63.3 dBc and i_active 422.2 uA at tt; op: the cells' least
+   headroom 61 mV at slow_cold (MNRK), 96.6 mV at slow_hot.
+6. The lead of C_S does not track the lag over the corners: excess -0.0137 rad at
+   slow_hot (the lowest f0) and +0.0163 at fast_cold (the highest) pushed the two f0
+   apart: 0.6848 and 1.2458 MHz, a spread of 1.819 (the first cut's was 1.793) against
+   the window's 1.857 (signoff sim ac, schematic with wire loads).
+
+### cgm_bias for mismatch (cell run: build/runs/cgm_bias/, not committed)
+Hand budget (the core loop linearised at the first cut's operating point, gm1
+100 uA/V, gm2 140 uA/V, R_B 9.31 kOhm, loop divisor 1.24): the core pair's offset
+moves IB 1.65 % a mV; the PMOS mirror's ratio error 1.13 times; R_B -1.32 times; the
+output copy one to one. First cut: 3.07 mV (5.1 %), 1.23 %, 0.52 %, 1.09 %: 5.4 % by
+hand, 5.73 % measured (IB1, 50 samples).
+1. Standard-Vt PMOS mirror: Vsg pulls PG down and leaves M4 63 mV (slow_cold) above
+   Vdsat. Rejected.
+2. Stacked core (M1 5 series x 5 parallel units of the pair's W=4 L=1, M2 5 x 20: the
+   pair's current density and 25 times the area) with lvt W=16 L=16 PMOS: Vdsat 0.48 to
+   0.59 V, the mirror never saturates. Rejected.
+3. W=48 L=10 PMOS, MP9A L=3.5, R_B L=30.3 (round 1): IB sigma 1.40 to 1.47 %; but the
+   bias bench's operating point failed at slow_cold and start-up took 3.7 to 6.6 us
+   (about 4 pF more gate capacitance on NG and PG).
+4. MP6 removed (the interlocked VCP and VCN cascode-bias loops stopped the operating
+   point: with either fixed it converged), PMOS W=34 L=7, cascodes L=1 (round 2):
+   converges at all five corners, IB sigma 1.72 to 1.80 %, start_us 2.2 to 4.4 us,
+   startup_final_pa at most 62 pA, IB within -0.5 to +1.6 % of tt over the corners,
+   cell_gm_vdd_pct 0.109 %. In the whole macro it failed: the wake bench stopped at
+   PD's release at slow_hot ('timestep too small', trouble at vdd#branch), and BIAS_OK
+   rose 0.40 us after the release at tt, a glitch while the core was still starting,
+   so CLAMP fell at 0.88 us, before the bias existed (finding R10); the comparator
+   compares a PG-side current with a single-unit NG-side replica that no longer
+   matches the stacked core. The macro keeps the first-cut bias until that is mended
+   (signoff sim wake, tt and slow_hot; the first-cut bias with the new cells: settle
+   4.18 us at slow_hot).
