@@ -41,35 +41,35 @@
 # group is added).
 #   group  model            W     L    n  nf  D     G      S     B
 set groups {
-  MB1    nfet_01v8        10    8     4  1   XB    IBIAS  VSS   VSS
-  MT1    nfet_01v8        10    8     4  1   SA    IBIAS  VSS   VSS
-  MT2    nfet_01v8        10    8     4  1   SB    IBIAS  VSS   VSS
-  MNR    nfet_01v8        10    8     1  1   XR    IBIAS  VSS   VSS
-  MNR2   nfet_01v8        10    8     1  1   VCP   IBIAS  VSS   VSS
-  MNZ    nfet_01v8        10    8     6  1   YZ    IBIAS  VSS   VSS
-  MNC    nfet_01v8        10    8     6  1   YC    IBIAS  VSS   VSS
+  MB1    nfet_01v8        5     4     4  1   XB    IBIAS  VSS   VSS
+  MT1    nfet_01v8        5     4     4  1   SA    IBIAS  VSS   VSS
+  MT2    nfet_01v8        5     4     4  1   SB    IBIAS  VSS   VSS
+  MNR    nfet_01v8        5     4     1  1   XR    IBIAS  VSS   VSS
+  MNR2   nfet_01v8        5     4     1  1   VCP   IBIAS  VSS   VSS
+  MNZ    nfet_01v8        5     4     6  1   YZ    IBIAS  VSS   VSS
+  MNC    nfet_01v8        5     4     6  1   YC    IBIAS  VSS   VSS
   MB2    nfet_01v8_lvt    4     1     1  2   IBIAS REF    XB    XB
   M1A    nfet_01v8_lvt    4     1     1  2   DA    Z      SA    SA
   M1B    nfet_01v8_lvt    4     1     1  2   DB    REF    SB    SB
   MNZK   nfet_01v8_lvt    24    1     1  4   Z     REF    YZ    VSS
   MNCK   nfet_01v8_lvt    24    1     1  4   ZC    REF    YC    VSS
   MNRK   nfet_01v8_lvt    4     1     1  1   VBP   REF    XR    VSS
-  MPA    pfet_01v8        16    0.3   1  2   UA    DA     SPA   VDD
-  MPP1   pfet_01v8        16    0.3   1  2   UP1   DA     SPP1  VDD
-  MPP2   pfet_01v8        16    0.3   1  2   UP2   DA     SPP2  VDD
-  MPP3   pfet_01v8        16    0.3   1  2   UP3   DA     SPP3  VDD
-  MPAN   pfet_01v8        16    0.3   1  2   UAN   DA     SPAN  VDD
-  MPB    pfet_01v8        16    0.3   1  2   UB    DB     SPB   VDD
-  MPN1   pfet_01v8        16    0.3   1  2   UN1   DB     SPN1  VDD
-  MPN2   pfet_01v8        16    0.3   1  2   UN2   DB     SPN2  VDD
-  MPBN   pfet_01v8        16    0.3   1  2   UBN   DB     SPBN  VDD
+  MPA    pfet_01v8        16    0.25  1  1   UA    DA     SPA   VDD
+  MPP1   pfet_01v8        16    0.25  1  1   UP1   DA     SPP1  VDD
+  MPP2   pfet_01v8        16    0.25  1  1   UP2   DA     SPP2  VDD
+  MPP3   pfet_01v8        16    0.25  1  1   UP3   DA     SPP3  VDD
+  MPAN   pfet_01v8        16    0.25  1  1   UAN   DA     SPAN  VDD
+  MPB    pfet_01v8        16    0.25  1  1   UB    DB     SPB   VDD
+  MPN1   pfet_01v8        16    0.25  1  1   UN1   DB     SPN1  VDD
+  MPN2   pfet_01v8        16    0.25  1  1   UN2   DB     SPN2  VDD
+  MPBN   pfet_01v8        16    0.25  1  1   UBN   DB     SPBN  VDD
   MFI    pfet_01v8        24    0.3   1  3   UFI   PI     SFI   VDD
   MFZ    pfet_01v8        24    0.3   1  3   UFZ   PI     SFZ   VDD
   MFC    pfet_01v8        24    0.3   1  3   UFC   PI     SFC   VDD
-  MPF    pfet_01v8        8     6     6  1   YF    VBP    VDD   VDD
-  MPT    pfet_01v8        8     6     1  1   AT    VBP    VDD   VDD
-  MPR    pfet_01v8        8     6     1  1   UR    VBP    VDD   VDD
-  MPT2   pfet_01v8        8     6     1  1   VCN   VBP    VDD   VDD
+  MPF    pfet_01v8        16    6     6  2   YF    VBP    VDD   VDD
+  MPT    pfet_01v8        16    6     1  2   AT    VBP    VDD   VDD
+  MPR    pfet_01v8        16    6     1  2   UR    VBP    VDD   VDD
+  MPT2   pfet_01v8        16    6     1  2   VCN   VBP    VDD   VDD
   MPCP   pfet_01v8        0.84  2.5   1  1   VCP   VCP    SCP   VDD
   MKA    pfet_01v8        24    0.5   1  3   DA    VCP    UA    VDD
   MKB    pfet_01v8        24    0.5   1  3   DB    VCP    UB    VDD
@@ -157,7 +157,7 @@ set passives {
   RCP   res   1     100   VDD  SCP
   RCN   res   1     280   SCN  VSS
   R     res   1     64    VIN  Z1
-  CU    mim   30.54 30.54 -    VSS
+  CU    mim   31.0  31.0  -    VSS
 }
 # The longest bar drawn: R and R_S (about 65 um) stay single bars; only the long bias
 # resistors (RCN) are cut. The resistors that set Gm*R are never cut (architecture,
@@ -513,7 +513,7 @@ proc mimcap {x y w l} {
   global ninst
   incr ninst
   bx $x $y $x $y
-  magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 d$ninst w $w l $l wmax 31 lmax 31 nx 1 ny 1
+  magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 d$ninst w $w l $l wmax 32 lmax 32 nx 1 ny 1
   set d [magparse d$ninst]
   lassign [dict get $d offset] dx dy
   lassign [dict get $d bbox] a b c e
