@@ -19,9 +19,10 @@ if ivdd_ua < 100
   quit 1
 end
 * DC offsets from REF with the input at REF (architecture, Mismatch), and the output
-* stage's class-A margin: the lesser of its two input-side currents (MN1A carries
-* I0 + i_dc, M1 the rest of the input source) less the 40 mV input's signal current,
-* Gm * 40 mV = 1.9 uA with the lone cell's Gm of 46.9 uA/V (signoff sim cell, tt).
+* stage's margin: the lesser of its two input-side shunt currents (class AB: MN1A sinks
+* and M1 sources, I(MN1A) - I(M1) = the LP current's DC) less the 40 mV input's signal
+* current, Gm * 40 mV = 1.9 uA with the lone cell's Gm of 46.5 uA/V (signoff sim cell,
+* tt): above zero, both sides conduct through the whole signal swing.
 let z1_off_mv = (v(xdut.xcore.z1) - v(ref)) * 1e3
 let z2_off_mv = (v(xdut.xcore.z2) - v(ref)) * 1e3
 let z3_off_mv = (v(xdut.xcore.z3) - v(ref)) * 1e3

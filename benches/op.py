@@ -42,8 +42,6 @@ TRIODE = {
     ("cgm_bias", "xmp15"),      # cascode drive CMP, which rails once the core is on
     ("cgm_bias", "xmp17"),      # BIAS_OK hysteresis current, switched by MP18
     ("cgm_bias", "xmp18"),      # hysteresis switch
-    ("out_stage", "xmpp1"),     # VBPC stack top in triode: sets the PMOS units' Vsd
-    ("out_stage", "xmns1"),     # VBNC2 stack bottom: sets the NMOS units' Vds
 }
 LOGIC = {"pd_logic"}
 BLOCKS = {"zc_cfta": "zc_cfta", "cgm_bias": "cgm_bias", "out_stage": "out_stage",

@@ -12,11 +12,11 @@ ROUBIQ wake: PD release with a 40 mV DC input, bias start-up included, READY fro
 * mean, 21 to 31 us, more than 2 % off it) prints as settle_us the time from the
 * release to the end of the run, which fails the row; the log says that it is a bound
 * (finding R8, architecture, Measuring). Tolerances fine enough
-* for the 0.4 mV band (finding R9). KLU solved this run in 44 s at tt against 82 s
-* with the default Sparse solver, with the same figures to the last digit printed
-* (first ZC-CFTA; design notes, Benches).
+* for the 0.4 mV band (finding R9). ngspice's default Sparse solver: KLU, which halved
+* the run, stopped at PD's release ('timestep too small', at vdd#branch) at every corner
+* once the core was extracted (design notes, Benches).
 .include fixture.spice
-.options reltol=1e-5 vntol=1e-8 abstol=1e-12 chgtol=1e-17 klu
+.options reltol=1e-5 vntol=1e-8 abstol=1e-12 chgtol=1e-17
 Vdd VDD 0 {vdd}
 Vpd PD 0 DC 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
 Vin VINS REF 40m

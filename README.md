@@ -6,9 +6,11 @@ resistor and two MIM capacitors, with a constant-gm bias, a gain-of-10 output st
 one power-down pin. A SystemVerilog sequencer raises READY once the filter has settled
 after power-down is released.
 
-This is the first cut: every block is in transistors and works at typical; corners,
-mismatch, the layout of the core, the Verilog-A model, the sequencer's OpenROAD flow and
-the datasheet come later (signoff/pending lists what is not met or not built).
+Every block is in transistors; the filter core (the three ZC-CFTAs, R, C1 and C2) is
+drawn in Magic and its extraction is what the macro's benches simulate. The macro is
+checked at five corners and over 50 mismatch samples. Not built yet: the Verilog-A
+model, the sequencer's OpenROAD flow and the datasheet (signoff/pending lists what is
+not met or not built).
 
 ## Block diagram
 
@@ -22,13 +24,22 @@ the datasheet come later (signoff/pending lists what is not met or not built).
  clk, por, PD ──► wake_seq (SystemVerilog, in the microcontroller's logic) ──► READY
 ```
 
-- `cells/` leaf cells as xschem schematics with symbols: zc_cfta, cgm_bias, out_stage,
-  pd_logic (each device carries the reason for its size beside it).
+- `cells/` leaf cells as xschem schematics with symbols: zc_cfta (all five outputs, for
+  the lone-cell bench) and its three variants zc_cfta_x1, _x2, _x3 (each builds only the
+  outputs that the core reads), cgm_bias, out_stage, pd_logic (each device carries the
+  reason for its size beside it).
 - `spice/` the levels above them: roubiq_core (X1..X3, R, C1, C2) and roubiq (the macro).
+- `layout/` roubiq_core.tcl, the Magic script that draws the core, and the netlist that
+  its LVS compares against.
+- `wireload.py` adds the estimated wire loads (0.8 fF a device terminal) to the leaf
+  netlists at `make netlist`; the drawn core is simulated from its extraction instead.
 - `rtl/` wake_seq.sv, its d_cosim wrapper and its own bench.
-- `benches/` ngspice decks and their post scripts, one per row of the check.
+- `benches/` ngspice decks and their post scripts, one per row of the check, and the
+  command benches (analytic, cfstab, op).
 - `roubiq_meas/` the measurement package: ngspice raw reader, biquad fit, THD.
-- `signoff/` the sign-off configuration, the locked limits and the pending list.
+- `signoff/` the sign-off configurations (roubiq.toml for the macro, roubiq_core.toml for
+  the drawn core, crossings.toml run once outside CI), the locked limits and the pending
+  list.
 - `docs/` design notes (each design failure, its cause and fix) and the review table.
 
 ## Results
@@ -66,19 +77,22 @@ did, 12 lie outside 0.60 to 0.81 (pending). model_f0 is not built yet.
 
 ## Commands
 
-    make signoff     # the main job: signoff run signoff/roubiq.toml
-    make test        # the tests: pytest, the two fault stand-ins, then the sign-off run
+    make signoff     # the main job: signoff run of roubiq_core.toml, then roubiq.toml
+    make test        # the tests: pytest, then the sign-off run with its planted faults
     make sim BENCH=ac CORNER=tt   # one bench at one corner, while designing
     make netlist     # leaf netlists from the schematics into build/ (never committed)
+    make layout      # the core's GDS from layout/roubiq_core.tcl into build/layout/
+    make crossings   # the crossing corners, once, outside CI
 
 `.ci/run` installs the Python packages, runs `make test`, prints signoff/pending and
-fails if a test fails or the sign-off verdict is FAIL or ERROR.
+fails if a test fails or a sign-off verdict is FAIL or ERROR.
 
 ## What the project needs
 
 - `signoff`, the project's sign-off tool: only a last line of `SIGNOFF PASS` is signed
   off. `SIGNOFF OPEN` means every failure is on the pending list; it is not a sign-off.
-- ngspice 45 with XSPICE's d_cosim and `vlnggen`, Verilator, xschem, GNU make, patch.
+- ngspice 45 with XSPICE's d_cosim and `vlnggen`, Verilator, xschem, Magic, netgen and
+  KLayout (signoff's DRC, LVS and extraction of the core), GNU make, patch.
 - The sky130A kit under `$PDK_ROOT`.
 - Python 3.11 with numpy, scipy and pytest at the versions in requirements.txt.
 

@@ -334,3 +334,47 @@ hand, 5.73 % measured (IB1, 50 samples).
    matches the stacked core. The macro keeps the first-cut bias until that is mended
    (signoff sim wake, tt and slow_hot; the first-cut bias with the new cells: settle
    4.18 us at slow_hot).
+
+### The core drawn (layout/roubiq_core.tcl)
+Built once for the first-cut cells and again for the three mismatch cells; signoff run
+of signoff/roubiq_core.toml each time.
+1. Rows given as bare element lists (`{isl SA {one M1A/a}}`) were read as two words and
+   the script stopped with "no group". Fix: islands take a list of elements.
+2. LVS: VSS shorted to PDI: a gate via sat 0.36 um from a tap via and their metal 1
+   touched (also 204 metal-2 spacing errors). Fix: gate stubs 0.45 um left of the
+   device edge, devices 1.6 um from their tap.
+3. LU.2, 75 errors: the long L=8 mirror more than 15 um from a tap. Fix: a tap strip
+   under every n and p row.
+4. Metal-1 spacing, 288 errors: the kit's via1 is too wide across stripes at the
+   0.44 um pitch of L=0.15 fingers. Fix: a via1 whose metal 1 runs along the stripe.
+5. Metal-4 minimum area on one-track spines. Fix: every spine 0.5 um longer each way.
+6. capm.11: the VSS arm beside a plate corner. Fix: moved to the array's right side,
+   over 1.34 um from the plates.
+7. Magic drops labels with '/': "X1/GC" was silently not written. Labels are X1_GC,
+   which is how signoff names x1/gc in the flat extraction.
+8. The kit's MIM procedure clamps W and L to 30 um. Fix: wmax and lmax passed with the
+   unit size.
+9. Z2-Z3 coupling 125 fF while both lines shared each gap. Fix: alternating gaps,
+   separate spine columns, X3 nearest the array: 18.5 fF (22.4 fF in the second cut).
+10. Second round's resizes: p mirrors at L=0.25 drawn in two fingers did not merge in
+    LVS (19 pfets more in the layout than in the schematic, their shared stripe open)
+    and left 57 metal-1 minimum-area errors; the 16 um wide L=6 bias units broke LU.3
+    (p diffusion over 15 um from an n tap). Fix: the L=0.25 mirrors in one finger, the
+    bias units in two (drc and lvs pass).
+11. The extracted core ran faster than its schematic: LPOUT f0 1.0006 MHz against
+    0.922 MHz at tt (+8.5 %), +6.5 % at slow_hot and +10.2 % at fast_cold, so the
+    spread grew from 1.824 to 1.886, over the window's 1.857 (signoff sim ac on the
+    extracted core, first layout of the mismatch cells); analytic read LP 12 % and HP
+    17 % above equations (6a-c). Cause: every inner net carries 80 to 235 fF of wiring
+    (the channel tracks run from the net's first pin to its spine at the right of all
+    rows), against about 10 fF of estimated wire load: DA, DB, NA, NB, PI and D, the
+    degenerated mirrors' gates, carry 170 to 235 fF, and a degenerated node counts
+    1 + gm*R times, so the loops lag more, most at fast_cold. The second round of the
+    cells (IBIAS units 5/4, which took 100 fF of Miller capacitance off each Z node at
+    the slow corners) brought the extracted spread to 1.824 (0.7322 and 1.3357 MHz with
+    30.54 um units). Not mended: shorter tracks (to the pins' span, spines beside the
+    rows they serve) are the lever left; pending.
+12. Centring on the extracted core (finding R1, S7): 31.1 um units gave 0.7034 and
+    1.2801 MHz; 31.0 um units 0.7084 MHz at slow_hot, 0.9454 at tt and 1.2897 MHz at
+    fast_cold (signoff sim ac, five corners), margins of 1.2 and 0.8 %: inside the
+    window, short of S7's 1.5 % on each side, which the spread of 1.821 does not allow.
