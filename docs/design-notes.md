@@ -378,3 +378,35 @@ of signoff/roubiq_core.toml each time.
     1.2801 MHz; 31.0 um units 0.7084 MHz at slow_hot, 0.9454 at tt and 1.2897 MHz at
     fast_cold (signoff sim ac, five corners), margins of 1.2 and 0.8 %: inside the
     window, short of S7's 1.5 % on each side, which the spread of 1.821 does not allow.
+
+### out_stage: class-A range and headroom (cell run: build/runs/out_stage/, not committed)
+The first cut was class A with I0 = 3.5 uA on its input: dead at -10 uA of input
+offset (gain 0), its own current 69 uA, input 518 Ohm, input pole 97 MHz, headroom
+-19 mV (MP3C, slow_hot) and -258 mV (fast_hot). A +-10 uA range (3 sigma of the LP
+offset current plus the 40 mV signal's 1.9 uA) in class A would need over 100 uA of
+quiescent current into R_L; a complementary-follower input does not fit in half of
+1.62 V at slow_cold.
+1. Class-AB flipped voltage follower (MCG common gate holds IN near REF; MN1A sinks and
+   M1 sources the input current; a floating class-AB control MCN/MCP between their
+   gates; MN1A and M1 each copied by 2 then 5 into LPOUT): peaking 1.5 to 1.8 times at
+   50 to 60 MHz, input impedance peaking near 100 kOhm, offset -7.7 and -15.7 mV. Cause:
+   node A lagged the 1.8 uA control. Fix: 0.3 pF MIM CAB across the control, MCG at
+   3.5 uA.
+2. Then 110 uA, over the budget, offset up to +23.6 mV: lvt L=0.5 output mirrors ran
+   5.79 instead of 5 (DIBL), gain down 10 to 19 % at +10 uA. Fix: L=1 standard-Vt output
+   mirrors, L=4 bias: gain down 4 to 10 % at +10 uA.
+3. Cascode MP2C on vb, lvt output diodes, then MCG W=3, MN1A W=4, MNF W=16: every
+   device of the stage 107 mV or more above Vdsat at every corner, quiescent 4.4 uA a
+   side, the stage's own current 86.0 uA at tt (+16.8 uA against the 19 uA budgeted).
+   signoff sim ac, thd, op at five corners (first-cut cells): out_margin_ua 0.06 uA
+   (slow_cold) to 7.18 uA; thd -53.1 to -58.9 dBc; gain -0.19 to -0.31 dB; LPOUT
+   offset -10.4 mV (slow_cold) to +7.8 mV (fast_hot, DIBL of the first copies); input
+   578 to 1381 Ohm at 1 MHz and the input-and-mirror pole 58 to 92 MHz, against the
+   architecture's 0.45 kOhm and 100 MHz (not met; pending).
+
+### Benches, second round
+- KLU stopped the wake transient at PD's release ('timestep too small', trouble at
+  vdd#branch) at all five corners once the core was extracted (sign-off run of this
+  round); the same deck on the Sparse solver runs: settle_us 5.75 us at tt, 8.19 us at
+  slow_cold, 3.41 us at fast_hot (signoff sim wake, three corners, 4 min 10 s on 3
+  cores). The wake bench is on the Sparse solver now, and slower (pending).
