@@ -52,7 +52,7 @@ build/layout/roubiq_core.gds: layout/roubiq_core.tcl
 	@test -f $@ || { tail -20 build/layout.log; echo "Magic wrote no $@" >&2; exit 1; }
 
 # Crossings, run once outside CI and recorded in docs/design-notes.md.
-crossings: netlist
+crossings: netlist layout
 	signoff run signoff/crossings.toml --only spec --out build/signoff/crossings
 
 sim: netlist

@@ -46,7 +46,15 @@ print("|---" * (len(CORNERS) + 3) + "|")
 for r in rows:
     name = r["name"]
     if r.get("samples"):
-        cols = ["mismatch, 50 samples at tt"] + [""] * (len(CORNERS) - 1)
+        got = [(w, v) for (n, w), vs in values.items() if n == name for v in vs]
+        nums = [float(v) for _, v in got]
+        if r.get("statistic") and nums:
+            cell = f"{r['statistic']} {nums[0]:g} over {r['samples']} samples at tt"
+        elif nums:
+            cell = f"{min(nums):g} to {max(nums):g} over {len(nums)} samples at tt"
+        else:
+            cell = f"mismatch, {r['samples']} samples at tt: no figure"
+        cols = [cell] + [""] * (len(CORNERS) - 1)
     else:
         cols = [" / ".join(values.get((name, c), [])) for c in CORNERS]
         if not any(cols):

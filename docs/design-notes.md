@@ -410,3 +410,25 @@ quiescent current into R_L; a complementary-follower input does not fit in half 
   round); the same deck on the Sparse solver runs: settle_us 5.75 us at tt, 8.19 us at
   slow_cold, 3.41 us at fast_hot (signoff sim wake, three corners, 4 min 10 s on 3
   cores). The wake bench is on the Sparse solver now, and slower (pending).
+
+### Crossings (make crossings, once, outside CI)
+`signoff run signoff/crossings.toml --only spec` on the drawn core with the first-cut
+bias and the class-AB output stage (1 min 52 s on 6 cores). Corners: x_ss_cold (ss,
+1.62 V, -40 C, nominal passives), x_ff_hot_lowv (ff, 1.62 V, 125 C, nominal
+passives), x_ff_rc_high (ff, 1.8 V, 27 C, res and cap high), x_ss_rc_low (ss, 1.8 V,
+27 C, res and cap low).
+
+| row | tt | x_ss_cold | x_ff_hot_lowv | x_ff_rc_high | x_ss_rc_low |
+|---|---|---|---|---|---|
+| lp_f0 (MHz) | 0.94567 | 0.97278 | 0.9025 | 0.73044 | 1.26907 |
+| lp_q | 0.69945 | 0.70968 | 0.68526 | 0.69511 | 0.70634 |
+| bias_startup (us: PD release / 1 us ramp / 100 us ramp) | 1.2252 / 1.1139 / 0.0 | 1.1674 / 0.9951 / 0.0 | 1.7207 / 1.4004 / 0.0 | 1.1255 / 1.0432 / 0.0 | 1.2395 / 1.1487 / 0.0 |
+| cf_stability (deg) | 72.615 | 74.802 | 77.862 | 74.224 | 71.234 |
+| loop_excess (rad) | 0.00763 | 0.01016 | 0.00548 | 0.00111 | 0.01151 |
+| op_saturated (mV, least Vds - Vdsat) | 104.95 | 95.62 | -57.56 | 85.66 | 127.95 |
+
+Every row holds at every crossing but one: at ff, 125 C and 1.62 V cgm_bias's cascode
+MP4 is 57.6 mV out of saturation (8.16 uA), and the output stage's MCG (-7.8 mV) and
+MP2C (-1.8 mV) sit at its edge (signoff/crossings' op log). Kept as a case: the
+crossings configuration keeps the corner; not mended (the stacked bias of the second
+round held MP4 at +46 mV at fast_hot, but is not merged).
