@@ -15,19 +15,11 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from roubiq_meas.spice import logical_lines  # noqa: E402
+
 FF_PER_TERMINAL = 0.8
 SUPPLIES = {"VDD", "VSS"}
-
-
-def logical_lines(text):
-    """Netlist lines with '+' continuations joined."""
-    out = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and out:
-            out[-1] += " " + ln[1:]
-        else:
-            out.append(ln)
-    return out
 
 
 def main(src, dst):

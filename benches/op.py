@@ -30,7 +30,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from roubiq_meas import SpiceError, fixture_text, run_deck  # noqa: E402
+from roubiq_meas import SpiceError, fixture_text, logical_lines, run_deck  # noqa: E402
 
 # Devices out of saturation by design: (subcircuit, device), each with the reason on
 # its sheet. pd_logic is logic and is not judged at all.
@@ -53,16 +53,6 @@ DRIVEN = {"vdd", "0", "vss", "vin", "vins", "ref", "refs", "pd", "lpout", "ihp",
 def die(msg):
     print(f"op: {msg}", file=sys.stderr)
     sys.exit(1)
-
-
-def logical_lines(text):
-    out = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and out:
-            out[-1] += " " + ln[1:]
-        else:
-            out.append(ln)
-    return out
 
 
 def subckts(text):

@@ -28,6 +28,17 @@ def run_deck(text: str, folder, name: str = "run.sp") -> str:
     return r.stdout
 
 
+def logical_lines(text: str) -> list:
+    """Netlist lines with '+' continuations joined."""
+    out = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and out:
+            out[-1] += " " + ln[1:]
+        else:
+            out.append(ln)
+    return out
+
+
 def fixture_text(fixture, netlist) -> str:
     """The bench fixture for a command bench's own deck: its includes made absolute,
     less the include of any SPICE level (spice/*.spice) whose subcircuit the netlist

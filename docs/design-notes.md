@@ -303,7 +303,7 @@ offset current at sigma 1.9 uA.
    degenerated DA/DB diodes leave the pair about 0.25 V of Vds at 1.62 V); cfstab 79.1
    to 82.8 deg; thd -63.3 dBc and i_active 422.2 uA at tt; op: the cells' least
    headroom 61 mV at slow_cold (MNRK), 96.6 mV at slow_hot.
-6. The lead of C_S does not track the lag over the corners: excess -0.0137 rad at
+6. The phase lead of C_S does not track the lag over the corners: excess -0.0137 rad at
    slow_hot (the lowest f0) and +0.0163 at fast_cold (the highest) pushed the two f0
    apart: 0.6848 and 1.2458 MHz, a spread of 1.819 (the first cut's was 1.793) against
    the window's 1.857 (signoff sim ac, schematic with wire loads).
@@ -432,3 +432,16 @@ MP4 is 57.6 mV out of saturation (8.16 uA), and the output stage's MCG (-7.8 mV)
 MP2C (-1.8 mV) sit at its edge (signoff/crossings' op log). Kept as a case: the
 crossings configuration keeps the corner; not mended (the stacked bias of the second
 round held MP4 at +46 mV at fast_hot, but is not merged).
+5. Round 3 (not merged; cell run build/runs/cgm_bias/ of its own copy). Cause of the
+   slow_hot stop: SR1, the node between the PD-gated start-up pull-ups MPR1 and MPR2,
+   had no capacitance but their gates, and PD's 1 ns fall dragged it from 1.62 to
+   0.45 V within the edge; with the gates at VSS (MP13 holds SU in power-down) the
+   release ran. A start-up sense from NG (an NMOS copy of M1) and a BIAS_OK comparator
+   with both inputs from NG (M1 and M2 replicas, 5 rows each) trip at 0.73 to 0.78 of
+   the core current at all five corners, and the wake bench gave settle, BIAS_OK and
+   CLAMP of 2.90 / 0.75 / 1.23 us at tt, 2.41 / 0.71 / 1.17 at fast_hot and
+   3.87 / 1.48 / 2.38 at slow_hot, IB sigma 1.68 to 1.84 % (50 samples). It failed at
+   slow_cold (the macro's operating point fell back to a transient one and stopped at
+   1.001 us) and at fast_cold (the reference operating point landed on the off state:
+   a 0 mV reference step, so settle_us printed its 30 us bound). Open (pending
+   bias_mismatch).
