@@ -45,35 +45,52 @@ not met or not built).
 ## Results
 
 Every figure below is from the sign-off run inside `.ci/run` on a clean clone, on
-2026-12-25 (00:37 to 00:44 UTC, 8 cores, 7 min 7 s; the run before it, 00:27 to 00:34, gave the same table), on the schematic: no block is
-drawn yet. Verdict: `SIGNOFF OPEN` (not signed off): every failure is on
-signoff/pending. The table was written by `python3 docs/results_table.py` from that
-run's spec/values.csv and spec/table.md; a cell with several figures holds one per
-case of the bench (bias: PD release, 1 us ramp, 100 us ramp). Stretch rows gate
-nothing. lp_q_mismatch has no figure: 9 of 50 samples gave none, and of the 41 that
-did, 12 lie outside 0.60 to 0.81 (pending). model_f0 is not built yet.
+2026-12-25 (04:33 to 04:41 UTC, 8 cores, 8 min 9 s). The filter core is the drawn one:
+its capacitance-only extraction is simulated in every bench of the macro (DRC, LVS,
+extraction and the planted layout fault pass in signoff/roubiq_core.toml; core area
+225,430 um^2, reported only). The bias, the output stage and pd_logic are simulated from
+their schematics with estimated wire loads, which is why signoff's status reads "on the
+schematic". Verdict of both configurations: `SIGNOFF OPEN` (not signed off): every
+failure is on signoff/pending. The table was written by `python3 docs/results_table.py`
+from that run's spec/values.csv and spec/table.md; a cell with several figures holds
+one per case of the bench (bias: PD release, 1 us ramp, 100 us ramp; the 100 us ramp
+reads 0.0 because the bias has settled before VDD reaches 1.62 V); the mismatch rows
+give the range, or the statistic, over the 50 samples. Stretch rows gate nothing.
+analytic_f0 and analytic_q have no row figure: on the drawn core the outputs' f0 lie
+8.9 to 11.1 % above equations (6a-c) at tt, fast_hot and fast_cold and the HP fit
+misses by more than 2 % rms at slow_cold and slow_hot (pending, with the cause).
+model_f0 is not built yet.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
-| lp_f0 | 0.7 to 1.3 MHz | 0.94408 | 0.75945 | 1.18236 | 0.71228 | 1.27712 | met on the schematic |
-| lp_f0_stretch | 0.85 to 1.15 MHz | 0.94408 | 0.75945 | 1.18236 | 0.71228 | 1.27712 | missed on the schematic (stretch) |
-| lp_q | 0.6 to 0.81 | 0.71138 | 0.71731 | 0.70377 | 0.69941 | 0.71283 | met on the schematic |
-| lp_q_mismatch | 0.6 to 0.81 | mismatch, 50 samples at tt |  |  |  |  | not measured |
-| lp_thd | at most -40 dBc | -63.34 | -56.39 | -53.49 | -55.04 | -60.2 | met on the schematic |
-| lp_thd_stretch | at most -46 dBc | -63.34 | -56.39 | -53.49 | -55.04 | -60.2 | met on the schematic (stretch) |
-| i_active | at most 500 uA | 473.241 |  |  |  |  | met on the schematic |
-| i_pd | at most 1 uA | 0.00353727 |  |  |  |  | met on the schematic |
-| wake_settle | at most 10 us | 2.603 | 3.2373 | 2.2771 | 3.8442 | 1.712 | met on the schematic |
-| ready_after_settle | at least 0 us | 7.5255 | 6.8912 | 7.8514 | 6.2842 | 8.4165 | met on the schematic |
-| bias_startup | at most 10 us | 1.2587 / 1.0269 / 0.0 | 1.2452 / 1.0103 / 0.0 | 1.3865 / 1.1497 / 0.0 | 1.8161 / 1.5122 / 0.0 | 0.7312 / 0.6192 / 0.0 | met on the schematic |
-| cf_stability | at least 45 deg | 83.421 | 86.078 | 82.096 | 84.174 | 82.356 | met on the schematic |
-| analytic_f0 | at most 5 % | 1.6154 | 1.1828 | 1.9427 | 1.0397 | 2.1061 | met on the schematic |
-| analytic_q | at most 5 % | 0.3927 | 0.3851 | 0.4661 | 0.4394 | 0.4203 | met on the schematic |
+| lp_f0 | 0.7 to 1.3 MHz | 0.94567 | 0.75458 | 1.20262 | 0.70834 | 1.29007 | met on the schematic |
+| lp_f0_stretch | 0.85 to 1.15 MHz | 0.94567 | 0.75458 | 1.20262 | 0.70834 | 1.29007 | missed on the schematic (stretch) |
+| lp_q | 0.6 to 0.81 | 0.69945 | 0.70836 | 0.68979 | 0.68811 | 0.70529 | met on the schematic |
+| lp_q_mismatch | 0.6 to 0.81 | 0.66422 to 0.76346 over 50 samples at tt |  |  |  |  | met on the schematic |
+| lp_thd | at most -40 dBc | -59.23 | -52.73 | -59.22 | -54.34 | -58.01 | met on the schematic |
+| lp_thd_stretch | at most -46 dBc | -59.23 | -52.73 | -59.22 | -54.34 | -58.01 | met on the schematic (stretch) |
+| i_active | at most 500 uA | 430.997 |  |  |  |  | met on the schematic |
+| i_pd | at most 1 uA | 0.00879011 |  |  |  |  | met on the schematic |
+| wake_settle | at most 10 us | 5.7571 | 8.1981 | 3.4108 | 4.508 | 5.4626 | met on the schematic |
+| ready_after_settle | at least 0 us | 4.3714 | 1.9304 | 6.7177 | 5.6204 | 4.6659 | met on the schematic |
+| bias_startup | at most 10 us | 1.2252 / 1.1139 / 0.0 | 1.202 / 1.0188 / 0.0 | 1.376 / 1.3231 / 0.0 | 1.7814 / 1.5227 / 0.0 | 0.6685 / 0.7795 / 0.0 | met on the schematic |
+| cf_stability | at least 45 deg | 72.615 | 75.466 | 74.724 | 73.327 | 72.56 | met on the schematic |
+| analytic_f0 | at most 5 % |  |  |  |  |  | not measured |
+| analytic_q | at most 5 % |  |  |  |  |  | not measured |
 | model_f0 | at most 5 % |  |  |  |  |  | not measured |
-| lp_f0_tt | 0.7 to 1.3 MHz | 0.94408 |  |  |  |  | met on the schematic |
+| lp_f0_tt | 0.7 to 1.3 MHz | 0.94567 |  |  |  |  | met on the schematic |
 | seq_bench | at most 0 | 0.0 |  |  |  |  | met |
-| loop_excess | at most 0.02 rad | 0.01712 | 0.01353 | 0.01579 | 0.01074 | 0.01637 | met on the schematic |
-| gm_vdd | -0.2 to 0.2 % | 0.118 |  |  |  |  | met on the schematic |
+| loop_excess | at most 0.02 rad | 0.00763 | 0.00391 | 0.01131 | -0.0056 | 0.01599 | met on the schematic |
+| gm_vdd | -0.2 to 0.2 % | 0.1165 |  |  |  |  | met on the schematic |
+| z1_offset | at most 20 mV | sigma 11.3938 over 50 samples at tt |  |  |  |  | met on the schematic |
+| z2_offset | at most 20 mV | sigma 16.5158 over 50 samples at tt |  |  |  |  | met on the schematic |
+| z3_offset | at most 20 mV | sigma 8.86338 over 50 samples at tt |  |  |  |  | met on the schematic |
+| out_class_a | at least 0 uA | 1.35456 to 3.77651 over 50 samples at tt |  |  |  |  | met on the schematic |
+| op_headroom | at least 90 mV |  | 89.01 |  | 114.61 |  | missed on the schematic |
+| floating_gates | at most 0 | 0.0 |  |  |  |  | met on the schematic |
+
+The core's own row, core_iq (the three cells' current at tt, the architecture's 275 uA
+for them), reads 275.6 uA on the extraction (pending).
 
 ## Commands
 

@@ -55,7 +55,7 @@ Both cases held for the plan.
 | S6 | schematics are grids of labelled devices | not redrawn | - | open (pending schematics) |
 | S7 | f0 margins of 1.7 and 1.8 % | re-centred on the extracted core | sign-off run: 0.7083 MHz at slow_hot, 1.2901 MHz at fast_cold | open: margins 1.2 and 0.8 %, under 1.5 % (pending f0_margin) |
 | S8 | cfstab breaks the loop by a device name | the break is found by the nets F and GC, labelled X<n>_GC in the layout | cfstab at five corners on the extracted core: 72.6 to 75.5 deg (sign-off run) | handled |
-| S9 | the 100 us ramp prints 0.0 | ramps count from VDD reaching 1.62 V, read from the saved supply | bias at five corners (sign-off run): the 1 us ramp 0.67 to 1.52 us; the 100 us ramp 0.0, now because the bias has settled before VDD reaches 1.62 V (at 91 us at tt) | handled |
+| S9 | the 100 us ramp prints 0.0 | ramps count from VDD reaching 1.62 V, read from the saved supply | bias at five corners (sign-off run): the 1 us ramp 0.78 to 1.52 us; the 100 us ramp 0.0, now because the bias has settled before VDD reaches 1.62 V (at 91 us at tt) | handled |
 | V1 | Q budget too tight for 50 samples | Q at tt 0.699 on the extracted core (C1/C2 1.96 with wiring, alpha*Gm*(R + R_src) 1.013) | sign-off run: lp_q_mismatch sigma(ln Q) about 2.7 % (schematic, design notes) | handled |
 | V2 | wire loads put the first cut over loop_excess | phase lead C_S across R_S | loop_excess -0.0056 to 0.0160 rad over the five corners (sign-off run) | handled on the lone schematic cell; the drawn core lags more (pending analytic_f0) |
 | V3 | the 100 Ohm source lowers Q | R_src in benches/fixture.spice; analytic uses R + R_src | ac at tt with 0 and 100 Ohm: Q 0.70697 and 0.70351 (design notes) | handled |
