@@ -21,7 +21,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from roubiq_meas import SpiceError, read_raw, fixture_text, run_deck  # noqa: E402
+from roubiq_meas import SpiceError, macro_deck, read_raw, run_deck  # noqa: E402
 
 CELLS = ("x1", "x2", "x3")
 
@@ -117,23 +117,8 @@ let vi = v({node})
 let ii = i({src})
 write cf_{c}_i.raw vi ii
 alter {i}=0""")
-    deck = f"""* ROUBIQ cfstab
-.include {header}
-.include {out / 'cells_probed.spice'}
-{fixture_text(ROOT / 'benches/fixture.spice', netlist)}
-Vdd VDD 0 {{vdd}}
-Vpd PD 0 0
-Vin VINS REF 0
-.control
-op
-if -i(vdd) < 100e-6
-  echo "ERROR: the macro is off at its operating point"
-  quit 1
-end
-{chr(10).join(runs)}
-.endc
-.end
-"""
+    deck = macro_deck("cfstab", header, out / "cells_probed.spice",
+                      ROOT / "benches/fixture.spice", "\n".join(runs))
     try:
         run_deck(deck, out, "cfstab.sp")
     except SpiceError as e:

@@ -30,7 +30,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from roubiq_meas import SpiceError, fixture_text, logical_lines, run_deck  # noqa: E402
+from roubiq_meas import SpiceError, logical_lines, macro_deck, run_deck  # noqa: E402
 
 # Devices out of saturation by design: (subcircuit, device), each with the reason on
 # its sheet. pd_logic is logic and is not judged at all.
@@ -135,23 +135,8 @@ def main():
         for p in ("vds", "vdsat", "id"):
             lets.append(f"let {p}{k} = {vec}[{p}]")
         lets.append(f'echo "dev {k} $&vds{k} $&vdsat{k} $&id{k}"')
-    deck = f"""* ROUBIQ op
-.include {header}
-.include {netlist}
-{fixture_text(ROOT / 'benches/fixture.spice', netlist)}
-Vdd VDD 0 {{vdd}}
-Vpd PD 0 0
-Vin VINS REF 0
-.control
-op
-if -i(vdd) < 100e-6
-  echo "ERROR: the macro is off at its operating point"
-  quit 1
-end
-{chr(10).join(lets)}
-.endc
-.end
-"""
+    deck = macro_deck("op", header, netlist, ROOT / "benches/fixture.spice",
+                      "\n".join(lets))
     try:
         stdout = run_deck(deck, out, "op.sp")
     except SpiceError as e:

@@ -60,3 +60,27 @@ def fixture_text(fixture, netlist) -> str:
             ln = f".include {inc}"
         out.append(ln)
     return "\n".join(out) + "\n"
+
+
+def macro_deck(title: str, header, netlist, fixture, commands: str) -> str:
+    """A command bench's deck of the whole macro at the corner that signoff sets: the
+    header and netlist that signoff gives, the bench fixture (fixture_text), PD low and
+    the input source at REF, an operating point that must show the macro on (VDD current
+    of 100 uA or more, else the run ends with an error), then the commands."""
+    return f"""* ROUBIQ {title}
+.include {header}
+.include {netlist}
+{fixture_text(fixture, netlist)}
+Vdd VDD 0 {{vdd}}
+Vpd PD 0 0
+Vin VINS REF 0
+.control
+op
+if -i(vdd) < 100e-6
+  echo "ERROR: the macro is off at its operating point"
+  quit 1
+end
+{commands}
+.endc
+.end
+"""
