@@ -155,9 +155,9 @@ set passives {
   RND   res   1     20    SND  VSS
   RNI   res   1     20    SNI  VSS
   RCP   res   1     100   VDD  SCP
-  RCN   res   1     280   SCN  VSS
+  RCN   res   1     308   SCN  VSS
   R     res   1     64    VIN  Z1
-  CU    mim   31.0  31.0  -    VSS
+  CU    mim   30.94 30.94 -    VSS
 }
 # The longest bar drawn: R and R_S (about 65 um) stay single bars; only the long bias
 # resistors (RCN) are cut. The resistors that set Gm*R are never cut (architecture,

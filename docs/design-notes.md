@@ -376,8 +376,18 @@ of signoff/roubiq_core.toml each time.
     rows they serve) are the lever left; pending.
 12. Centring on the extracted core (finding R1, S7): 31.1 um units gave 0.7034 and
     1.2801 MHz; 31.0 um units 0.7084 MHz at slow_hot, 0.9454 at tt and 1.2897 MHz at
-    fast_cold (signoff sim ac, five corners), margins of 1.2 and 0.8 %: inside the
-    window, short of S7's 1.5 % on each side, which the spread of 1.821 does not allow.
+    fast_cold (signoff sim ac, five corners; the first clean-clone CI run of this
+    round), margins of 1.2 and 0.8 %. After RCN's change (below) f0 fell 0.6 to 0.9 %;
+    30.85 um gave 0.7116 and 1.2924 MHz, and 30.94 um 0.7073, 0.9431 (tt) and
+    1.2842 MHz, margins of 1.0 and 1.2 %: inside the window, short of S7's 1.5 % on each
+    side, which the spread of 1.816 does not allow.
+13. op_headroom at slow_cold read 89.0 mV in the first clean-clone CI run: the n-side
+    output mirrors (MNB, MNP1-3, MNA, MNN1-2, 4/0.5 at 4.86 uA) of the drawn cells, whose
+    drains sit at VCN less the cascodes' Vgs; VCN = Vgs(MNCN) + 125 mV across RCN at
+    slow_cold, and the n cascodes had over 140 mV to spare. Fix: RCN L=280 to 308 (+10 %,
+    about +12 mV on VCN, in all four sheets and the layout table): the macro's least
+    headroom 101.8 mV at slow_cold (cgm_bias's MP2), 114.6 mV at slow_hot (signoff sim op,
+    five corners).
 
 ### out_stage: class-A range and headroom (cell run: build/runs/out_stage/, not committed)
 The first cut was class A with I0 = 3.5 uA on its input: dead at -10 uA of input
