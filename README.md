@@ -17,7 +17,7 @@ not met or not built).
 ```
  PD ──► pd_logic ──PDI, PDB──► cgm_bias ──IB1..IB3──► roubiq_core ──ILP──► out_stage ──► LPOUT (R_L to REF)
           ▲  │                    │  └──────IB4─────────────────────────────────────► out_stage
-          │  ├──PDI, PDB, CLAMP, CLAMPB──► roubiq_core: X1..X3 (zc_cfta), R, C1, C2
+          │  ├──PDI, PDB, CLAMP, CLAMPB──► roubiq_core: X1..X3 (zc_cfta_x1.._x3), R, C1, C2
           │  └──CLAMP, CLAMPB (its PD, PDB)──────────────────────────────► out_stage
           └─────BIAS_OK───────────┘
  VIN ──► roubiq_core ──► IHP, IBP1, IBP2, IBS, IAP (currents out of the pins, read at REF)
