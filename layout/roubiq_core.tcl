@@ -7,9 +7,11 @@
 #
 # Plan. Each cell is a stack of device rows; every row has a routing channel above it
 # with one metal-3 track per net, reached by a vertical metal-2 stub from each diffusion
-# stripe, gate bar, tap or terminal. A net used in more than one row runs on a vertical
-# metal-4 spine to the right of all rows; spines whose heights do not overlap share a
-# column. The MIM array lies at the bottom, then X3, X2, X1 and the input resistor R.
+# stripe, gate bar, tap or terminal; a track ends at its last pin. A net used in more
+# than one row runs on a vertical metal-4 spine: a cell's own (inner) net beside its
+# pins, a port or probed net to the right of all rows, where spines whose heights do
+# not overlap share a column. The MIM array lies at the bottom, then X3, X2, X1 and
+# the input resistor R.
 #
 # Matching (architecture, "Mismatch" and "Layout of the core"):
 # - The undegenerated mirrors (the tail and bias sinks on IBIAS, the VBP sources) are
@@ -127,7 +129,9 @@ set groups {
 # Passives of the cell and of the core: res_high_po W x L (as in the schematic; each
 # bar is drawn 0.16 um short, the length that Magic adds back at extraction, and a
 # resistor longer than maxbar is cut into equal bars in series), MIM W x L per unit
-# (plus: top plate).
+# (plus: top plate). A bar's plus end is drawn at its left head: RCP is written SCP
+# to VDD so that its SCP end lies next to MPCP, which stands left of it (the VCP
+# diode then sits among the cascode gates it drives).
 #   name  kind  W     L     plus minus
 set passives {
   RS    res   1     67    SB   SA
@@ -154,10 +158,10 @@ set passives {
   RNN2  res   1     44.67 SNN2 VSS
   RND   res   1     20    SND  VSS
   RNI   res   1     20    SNI  VSS
-  RCP   res   1     100   VDD  SCP
+  RCP   res   1     100   SCP  VDD
   RCN   res   1     308   SCN  VSS
   R     res   1     64    VIN  Z1
-  CU    mim   30.94 30.94 -    VSS
+  CU    mim   29.4  29.4  -    VSS
 }
 # The longest bar drawn: R and R_S (about 65 um) stay single bars; only the long bias
 # resistors (RCN) are cut. The resistors that set Gm*R are never cut (architecture,
@@ -196,25 +200,30 @@ set capnet {C1 Z2 C2 Z3}
 #   res R..  a bank of res_high_po bars between two dummies    mim C  a MIM cap
 # A degenerated mirror is a res bank and its devices in the same order beside it,
 # diode in the middle.
+# Rows are stacked so that the rows sharing a mirror-gate or bias net are neighbours
+# (shorter spines): the P mirror, its cascodes (VCP gates), the VBP sources and the
+# followers sit together; the N cascodes, N mirror and the D row above them. The
+# power-down switches, MNRK and MNR2's stripe stand at the left ends of their rows,
+# where the spines of the nets they touch run; the VCN diode MNCN before its RCN.
 set rowplan {
-  {n   {cc MB1 MT1 MT2 MNR MNR2 MNZ MNC}}
+  {n   {cc MB1 MT1 MT2 MNR2 MNR MNZ MNC}}
+  {n   {one MNRK} {res RS} {mim CS} {one MNZK} {one MNCK} {one MK1}}
   {iso {isl SA {{one M1A/a}}} {isl SB {{one M1B}}} {isl SA {{one M1A/b}}} {isl XB {{one MB2}}}}
-  {n   {res RS} {mim CS} {one MNZK} {one MNCK} {one MNRK} {one MK1}}
-  {n   {res RNP1 RNP2 RNB RNP3} {one MNP1} {one MNP2} {one MNB} {one MNP3}
-       {res RNN1 RNA RNN2} {one MNN1} {one MNA} {one MNN2}}
-  {n   {one MLP1} {one MLP2} {one MLB} {one MLP3} {one MLN1} {one MLA} {one MLN2}
-       {one MLD} {one MNIK}}
-  {n   {res RND RNI} {one MND} {one MNI} {cc MAL1 MAL2} {res RCN} {one MNCN}
-       {one MS1} {one MS4} {one MS5} {one MS8} {one MS10} {one MS11} {one MS12}}
   {n   {res RPP1 RPP2 RPA RPP3 RPAN}
        {nw VDD {{one MPP1} {one MPP2} {one MPA} {one MPP3} {one MPAN}}}
        {res RPN1 RPB RPN2 RPBN} {nw VDD {{one MPN1} {one MPB} {one MPN2} {one MPBN}}}}
-  {n   {res RFZ RFI RFC} {nw VDD {{one MFZ} {one MFI} {one MFC}}}
-       {res RCP} {nw VDD {{one MPCP}}}}
   {p   {one MKA} {one MKB} {one MKP1} {one MKP2} {one MKP3} {one MKN1} {one MKN2}
        {one MKBN} {one MKAN} {one MKR} {one MKF} {one MKII} {one MKZ} {one MKC}}
-  {p   {cc MPF MPT MPR} {one MPT2} {one MK2} {one MS2} {one MS3} {one MS6} {one MS7}
-       {one MS9}}
+  {p   {one MS2} {one MS3} {one MS6} {one MS7} {one MS9} {one MPT2} {cc MPF MPT MPR}
+       {one MK2}}
+  {n   {res RFZ RFI RFC} {nw VDD {{one MFZ} {one MFI} {one MFC}}}
+       {nw VDD {{one MPCP}}} {res RCP}}
+  {n   {one MLP1} {one MLP2} {one MLB} {one MLP3} {one MLN1} {one MLA} {one MLN2}
+       {one MLD} {one MNIK}}
+  {n   {res RNP1 RNP2 RNB RNP3} {one MNP1} {one MNP2} {one MNB} {one MNP3}
+       {res RNN1 RNA RNN2} {one MNN1} {one MNA} {one MNN2}}
+  {n   {res RND RNI} {one MND} {one MNI} {cc MAL1 MAL2} {one MS1} {one MS4} {one MS5}
+       {one MS8} {one MS10} {one MS11} {one MS12} {one MNCN} {res RCN}}
   {n   {nw AT {{abba MA1 MA2}}} {nw F {{one MC}}} {mim CC}}
 }
 # Nets drawn wide (supplies), and the labels that benches probe inside each cell
@@ -223,6 +232,11 @@ set wide {VDD 2.0 VSS 2.0}
 set probes {GC AT}
 set ports {VDD VSS REF VIN PDI PDB CLAMP CLAMPB IB1 IB2 IB3 ILP IHP IBP1 IBP2 IBS IAP}
 set inner {Z1 Z2 Z3 F1 F2 F3}
+# Inner nets of a cell that the mirror and bias accuracy hangs on (mirror gates, bias
+# lines, the degenerated sources): their tracks take the top of each channel and a
+# wider gap, so no other stub crosses them and no neighbour runs at minimum spacing.
+set quiet {DA DB NA NB PI D VCP VBP VCN SA SB}
+set QGAP 0.8
 
 # ---------------------------------------------------------------------------------
 # Geometry helpers (um; the internal grid is 5 nm).
@@ -492,7 +506,7 @@ proc element {x y el inst} {
       # A MIM cap: top plate by a metal-4 tab and via3/via2 to a stub above the plate,
       # bottom plate by a metal-3 tab and via2 at its left.
       lassign [dict get $::pas [lindex $el 1]] - w l p m
-      lassign [mimcap [expr {$x+1.2}] $y $w $l] xr yt bb
+      lassign [mimcap [expr {$x+1.2}] $y $w $l] xr yt bb strip
       lassign $bb mx1 my1 mx2 my2
       set xm [expr {($mx1+$mx2)/2}]
       rect m4 [expr {$xm-0.3}] [expr {$my2-1}] [expr {$xm+0.3}] [expr {$yt+1.8}]
@@ -500,6 +514,9 @@ proc element {x y el inst} {
       rect m3 $xm [expr {$yt+1.44}] [expr {$xm+0.8}] [expr {$yt+1.76}]
       v2 [expr {$xm+0.8}] [expr {$yt+1.6}]
       stub [net $inst $p] [expr {$xm+0.8}] [expr {$yt+1.6}]
+      # Its metal 4, plates and the bottom plate's via3 strip (beyond the kit's fixed
+      # bounding box) are a keep-out for the local spines.
+      lappend ::keepout [list $x $y [expr {max($xr,[lindex $strip 2])}] [expr {$yt+2.0}]]
       rect m3 $x [expr {$y+0.5}] [expr {$mx1+0.5}] [expr {$y+1.1}]
       v2 [expr {$x+0.3}] [expr {$y+0.8}]; stub [net $inst $m] [expr {$x+0.3}] [expr {$y+0.8}]
       return [list $xr [expr {$yt+2.0}] $y $yt]
@@ -526,11 +543,16 @@ proc mimcap {x y w l} {
 }
 
 # Lay the channel above a row: one track per net, stubs up to it. Records tracks.
+proc quiet {n} {return [expr {[regexp {^X\d+_(.*)$} $n -> b] && $b in $::quiet}]}
 proc channel {y0} {
   set nets {}
   foreach s $::stubs {lassign $s n x y; dict lappend xs $n $x; if {$n ni $nets} {lappend nets $n}}
+  # Quiet nets last (top of the channel), each with QGAP to its neighbours.
+  set lo {}; set hi {}
+  foreach n [lsort $nets] {if {[quiet $n]} {lappend hi $n} else {lappend lo $n}}
   set y $y0
-  foreach n [lsort $nets] {
+  foreach n [concat $lo $hi] {
+    if {[quiet $n]} {set y [expr {$y+$::QGAP-0.4}]}
     set w [wid $n]; set yc [expr {$y+$w/2}]
     foreach s $::stubs {
       lassign $s sn x ys
@@ -609,7 +631,7 @@ foreach f [glob -nocomplain *.mag *.gds] {file delete $f}
 snap internal
 load roubiq_core -silent
 set ninst 0
-set stubs {}; set tracks {}
+set stubs {}; set tracks {}; set keepout {}
 foreach {n k w l p m} $passives {dict set pas $n [list $k $w $l $p $m]}
 
 # MIM array at the bottom: 5 x 5 units, the outer ring dummies. Between unit rows runs
@@ -710,6 +732,57 @@ foreach n $nets {
 set order {}
 foreach n $need {lappend order [list $n [tcl::mathfunc::min {*}[dict get $ty $n]] [tcl::mathfunc::max {*}[dict get $ty $n]] [wid $n]]}
 set order [lsort -real -index 1 $order]
+
+# Local spines: a net used in several rows of one cell only (X<i>_...) runs on a
+# metal-4 spine among its own pins, not out to the column right of all rows: the spine
+# sits where its tracks need the least lengthening, clear of the cell's MIM caps, at
+# least one pitch from every local spine beside it and preferably 3 um (each um of
+# spine alongside another costs about as much as half a um of track). Quiet nets and
+# the tallest spines choose first.
+set loc {}
+foreach o $order {
+  lassign $o n lo hi
+  if {[regexp {^X\d+_} $n]} {lappend loc [list $n [expr {[quiet $n] ? 1e6 : $hi-$lo}]]}
+}
+set placed {}
+foreach o [lsort -real -decreasing -index 1 $loc] {
+  set n [lindex $o 0]
+  set ts {}; set xa 1e9; set xb -1e9
+  foreach t $tracks {
+    lassign $t tn yc w a b
+    if {$tn eq $n} {lappend ts [list $a $b]; set xa [expr {min($xa,$a)}]; set xb [expr {max($xb,$b)}]}
+  }
+  set lo [expr {[tcl::mathfunc::min {*}[dict get $ty $n]]-1.0}]
+  set hi [expr {[tcl::mathfunc::max {*}[dict get $ty $n]]+1.0}]
+  set near {}
+  foreach p $placed {
+    lassign $p px plo phi
+    set ov [expr {min($hi,$phi)-max($lo,$plo)}]
+    if {$ov > 0} {lappend near [list $px $ov]}
+  }
+  set best {}; set bcost 1e18
+  for {set xs [expr {$xa-2.0}]} {$xs <= $xb+2.0} {set xs [expr {$xs+0.2}]} {
+    set ok 1
+    foreach k $keepout {
+      lassign $k k1 k2 k3 k4
+      if {$xs > $k1-1.0 && $xs < $k3+1.0 && $hi > $k2-1.0 && $lo < $k4+1.0} {set ok 0; break}
+    }
+    if {!$ok} continue
+    set c 0.0
+    foreach ab $ts {lassign $ab a b; set c [expr {$c+max(0,$a-$xs)+max(0,$xs-$b)}]}
+    foreach p $near {
+      lassign $p px ov
+      set d [expr {abs($xs-$px)}]
+      if {$d < $PITCH} {set ok 0; break}
+      if {$d < 3.0} {set c [expr {$c+0.5*$ov*(3.0-$d)/3.0}]}
+    }
+    if {$ok && $c < $bcost} {set bcost $c; set best $xs}
+  }
+  if {$best eq ""} {error "no place for the spine of $n"}
+  set best [g $best]
+  dict set spx $n $best
+  lappend placed [list $best $lo $hi]
+}
 set cols {}
 set xc $x0
 foreach wn [dict keys $wide] {
@@ -723,7 +796,7 @@ foreach o $order {
 }
 foreach o $order {
   lassign $o n lo hi w
-  if {[dict exists $wide $n] || $n in $inner} continue
+  if {[dict exists $spx $n]} continue
   set placed 0
   for {set i 0} {$i < [llength $cols]} {incr i} {
     if {[lindex $cols $i] < $lo - 1.0} {lset cols $i $hi; set placed 1; break}
@@ -737,7 +810,7 @@ foreach t $tracks {
   set hw [expr {$w/2}]
   if {[dict exists $spx $n]} {
     set xs [dict get $spx $n]
-    rect m3 [expr {$a-0.2}] [expr {$yc-$hw}] [expr {$xs+0.25}] [expr {$yc+$hw}]
+    rect m3 [expr {min($a-0.5,$xs-0.25)}] [expr {$yc-$hw}] [expr {max($b+0.5,$xs+0.25)}] [expr {$yc+$hw}]
     v3 $xs $yc
   } else {
     rect m3 [expr {$a-0.5}] [expr {$yc-$hw}] [expr {$b+0.5}] [expr {$yc+$hw}]

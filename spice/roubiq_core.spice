@@ -22,24 +22,26 @@ X3 VDD VSS REF IB3 PDI PDB CLAMP CLAMPB F3 Z3 IHP F2 F1 IAP zc_cfta_x3
 * res_high_po, 1 um wide like R_B and R_S so that Gm*R is a ratio of like resistors.
 * L=64 (about 21.2 kOhm, plus the 100 Ohm source): alpha*Gm*(R + R_src) = 1.013 with the
 * mismatch cells (Gm 46.5 uA/V, alpha 0.9995), so the all-pass is 1.3 % off and the
-* LPOUT Q 0.700 at tt on the extracted core (signoff sim ac, tt).
+* LPOUT Q 0.705 at tt on the extracted core (signoff sim ac, tt).
 XR VIN Z1 VSS sky130_fd_pr__res_high_po W=1 L=64 mult=1 m=1
-* C2 and C1: 30.94 um unit MIMs (about 1.93 pF each), separate devices so that each
-* draws its own mismatch; C1 = 2*C2 in units (6 and 3); on the extracted core C1/C2 is
-* 1.96 with the wiring. Centring (finding R1) on the extracted core, LPOUT f0 from
-* signoff sim ac with the free-numerator fit: with 30.54 um units, 0.7322 MHz at
-* slow_hot and 1.3357 MHz at fast_cold (spread 1.824 against the window's 1.857);
-* 31.1 um gave 0.7034 and 1.2801 MHz, 31.0 um 0.7084 and 1.2897 MHz. After the cells'
-* RCN went to L=308 (n-mirror headroom), 30.85 um gave 0.7116 and 1.2924 MHz and
-* 30.94 um 0.7073 MHz at slow_hot, 0.9431 MHz at tt and 1.2842 MHz at fast_cold
-* (spread 1.816, margins 1.0 and 1.2 %).
-XC2A Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=30.94 L=30.94 MF=1 m=1
-XC2B Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=30.94 L=30.94 MF=1 m=1
-XC2C Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=30.94 L=30.94 MF=1 m=1
-XC1A Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=30.94 L=30.94 MF=1 m=1
-XC1B Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=30.94 L=30.94 MF=1 m=1
-XC1C Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=30.94 L=30.94 MF=1 m=1
-XC1D Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=30.94 L=30.94 MF=1 m=1
-XC1E Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=30.94 L=30.94 MF=1 m=1
-XC1F Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=30.94 L=30.94 MF=1 m=1
+* C2 and C1: 29.4 um unit MIMs (about 1.75 pF each), separate devices so that each
+* draws its own mismatch; C1 = 2*C2 in units (6 and 3). Centring (finding R1) on the
+* extracted core, LPOUT f0 from signoff sim ac with the free-numerator fit. With the
+* first layout of these cells, 30.54 um units gave 0.7322 MHz at slow_hot and
+* 1.3357 MHz at fast_cold (spread 1.824 against the window's 1.857) and 30.94 um
+* 0.7073 and 1.2842 MHz. The layout with short tracks (less wiring on the mirror
+* gates, so less loop lag) lowered f0 and the spread: 30.94 um gave 0.6488 and
+* 1.1493 MHz (1.771); 27.82 um 0.7975 and 1.4317; 29.5 um 0.7120 and 1.2657; 29.4 um
+* 0.7167 MHz at slow_hot, 0.9487 MHz at tt and 1.2746 MHz at fast_cold (margins 2.4
+* and 2.0 %). The units are below the architecture's 30 um: the drawn core's own
+* capacitance sets the size (design notes, The core drawn, item 14).
+XC2A Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 m=1
+XC2B Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 m=1
+XC2C Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 m=1
+XC1A Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 m=1
+XC1B Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 m=1
+XC1C Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 m=1
+XC1D Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 m=1
+XC1E Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 m=1
+XC1F Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 m=1
 .ends roubiq_core

@@ -455,3 +455,22 @@ round held MP4 at +46 mV at fast_hot, but is not merged).
    1.001 us) and at fast_cold (the reference operating point landed on the off state:
    a 0 mV reference step, so settle_us printed its 30 us bound). Open (pending
    bias_mismatch).
+14. Short tracks (mends item 11). The channel router drew every track from its net's
+    first pin to a spine right of all rows. Changes: nets used only inside one cell get
+    a metal-4 spine among their own pins and every track ends at its last pin or its
+    spine; the sensitive tracks (DA, DB, NA, NB, PI, D, VCP, VBP, VCN, SA, SB) take the
+    top of each channel with 0.8 um gaps (1.6 um gave no more and cost 90 um of height);
+    rows reordered so that a net's rows are adjacent. A first try shorted X1's GC to VSS:
+    a spine crossed the via3 strip of the CC MIM's bottom plate, outside the kit cell's
+    box; the keep-out now covers it. Cell X2 (extracted, fF): DA 186 to 44, DB 171 to
+    45, NA 139 to 51, NB 145 to 48, PI 156 to 48, D 165 to 44, VCN 126 to 55, SA 149 to
+    72, VCP 190 to 105, VBP 203 to 110 (the long MPF/MPT/MPR gate bar and MNR2's spine
+    from the tail row). Port tracks now run side by side in the right-hand column
+    (IAP-REF 65 fF, PDB-PDI 46 fF). Area 2.148e5 to 2.083e5 um^2 before re-centring.
+    analytic at tt: f0_err 7.95 to 4.46 %, q_err 5.14 to 3.18 %; f0 fell from 0.943 to
+    0.858 MHz (the Z nodes' wiring is no longer offset by the lag) and the spread from
+    1.816 to 1.771. Re-centred: 27.82 um units gave 0.7975 to 1.4317 MHz, 29.5 um 0.7120
+    to 1.2657, 29.4 um 0.7167 (slow_hot) to 1.2746 MHz (fast_cold), margins 2.4 and
+    2.0 %; analytic_f0 4.14 to 4.73 % and analytic_q 2.92 to 4.18 % over the five
+    corners; cf_stability 63.5 to 69.0 deg (signoff sim ac, analytic, cfstab, five
+    corners). The 29.4 um units are under the architecture's 30 um (pending).
