@@ -4,6 +4,8 @@ ROUBIQ ac: VIN to LPOUT, 1 kHz to 100 MHz, 40 points a decade
 * source (AC 1 from VINS to REF, 100 Ohm to VIN in benches/fixture.spice): a biquad
 * with a free numerator (the cells' delays) times one real pole (R_L with the 2 pF
 * sample capacitor, finding R2), all fitted, from 1 kHz to 5 MHz.
+* A dead macro has no response to fit, and no f0 or Q printed for it could stand as a
+* bound, so it ends the run with an error (a failure, never a pass).
 * The operating point must show the macro on (VDD current above 100 uA, a tenth of
 * the budget's floor would be a dead bias): else the deck prints no figure and fails.
 .include fixture.spice

@@ -27,7 +27,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from roubiq_meas import SpiceError, fit_biquad, read_raw, fixture_text, run_deck  # noqa: E402
+from roubiq_meas import (SpiceError, command_env, fit_biquad, fixture_text, read_raw,  # noqa: E402
+                         run_deck)  # noqa: E402
 
 
 def die(msg):
@@ -74,11 +75,9 @@ def core_devices():
 
 def main():
     try:
-        out = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as e:
-        die(f"{e.args[0]} is not set: run under signoff")
+        out, header, netlist = command_env()
+    except SpiceError as e:
+        die(str(e))
     head = f"* ROUBIQ analytic\n.include {header}\n.include {netlist}\n"
 
     # 1. The lone cell.

@@ -12,7 +12,6 @@ with V = v(cfp), I = i(Vcfprobe) of each run. The phase margin is 180 deg plus T
 phase where |T| falls through 1. Prints, for X1..X3, cf_xN_pm_deg, cf_xN_fu_mhz and
 cf_xN_t0_db, then pm_min_deg (the least). Exits non-zero when a simulation fails, the
 break is not found, or a loop has no unity-gain crossing."""
-import os
 import re
 import sys
 from pathlib import Path
@@ -21,7 +20,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from roubiq_meas import SpiceError, macro_deck, read_raw, run_deck  # noqa: E402
+from roubiq_meas import SpiceError, command_env, macro_deck, read_raw, run_deck  # noqa: E402
 
 CELLS = ("x1", "x2", "x3")
 
@@ -92,11 +91,9 @@ def probed_netlist(text):
 
 def main():
     try:
-        out = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as e:
-        die(f"{e.args[0]} is not set: run under signoff")
+        out, header, netlist = command_env()
+    except SpiceError as e:
+        die(str(e))
     out.mkdir(parents=True, exist_ok=True)
     probed, names = probed_netlist(netlist.read_text())
     (out / "cells_probed.spice").write_text(probed)

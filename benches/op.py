@@ -21,7 +21,6 @@ resistor, or a pin that the bench drives; floating_gates counts those that do no
 
 Exits non-zero when the simulation fails, the macro is off (VDD current under 100 uA),
 or a device's figures cannot be read."""
-import os
 import re
 import sys
 from pathlib import Path
@@ -30,7 +29,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from roubiq_meas import SpiceError, logical_lines, macro_deck, run_deck  # noqa: E402
+from roubiq_meas import SpiceError, command_env, logical_lines, macro_deck, run_deck  # noqa: E402
 
 # Devices out of saturation by design: (subcircuit, device), each with the reason on
 # its sheet. pd_logic is logic and is not judged at all.
@@ -96,11 +95,9 @@ def walk(defs, name, path, nets, block, out):
 
 def main():
     try:
-        out = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as e:
-        die(f"{e.args[0]} is not set: run under signoff")
+        out, header, netlist = command_env()
+    except SpiceError as e:
+        die(str(e))
     # ngspice cannot address an instance-array name such as XM1_1[1] in @m...[vds]:
     # the deck simulates a copy whose instance names have their brackets replaced.
     text = re.sub(r"^(X\S*?)\[(\d+)\]", r"\1_\2_", netlist.read_text(), flags=re.M | re.I)

@@ -4,6 +4,9 @@ ROUBIQ supply: VDD current while filtering and in power-down, from one transient
 * Reference apart from the transient: the operating point with PD low gives the
 * steady LPOUT step. No figure is printed unless that step is at least 20 mV (the
 * macro is on) and the transient's mean LPOUT over 20 to 30 us is within 2 % of it.
+* A macro that is off draws less than any working one, so no current it could print
+* would fail i_active or i_pd: it ends the run with an error instead, which signoff
+* counts as a failure, never a pass.
 .include fixture.spice
 .options reltol=1e-5 vntol=1e-8 abstol=1e-12
 Vdd VDD 0 {vdd}

@@ -3,7 +3,8 @@ ROUBIQ thd: 100 kHz, 40 mV peak at VIN, THD of LPOUT from a coherent FFT
 * then 4 whole periods (40 us) are linearised to 2048 uniform samples of
 * v(LPOUT) - v(REF) and written to thd.raw. The post script (benches/thd_post.py)
 * takes lp_thd_dbc over harmonics 2 to 9 with roubiq_meas, and refuses a record whose
-* fundamental is more than 20 % off 40 mV (a dead macro prints no figure).
+* fundamental is more than 20 % off 40 mV (a dead macro prints no figure: with no
+* fundamental there is no THD to print, and the run's error is counted as a failure).
 .include fixture.spice
 .options reltol=1e-5 vntol=1e-8 abstol=1e-12 chgtol=1e-17
 Vdd VDD 0 {vdd}

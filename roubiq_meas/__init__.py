@@ -5,8 +5,8 @@ from .raw import RawError, Plot, read_raw
 from .fit import FitResult, fit_biquad
 from .thd import thd_dbc
 from .settle import settle_time
-from .spice import SpiceError, fixture_text, logical_lines, macro_deck, run_deck
+from .spice import SpiceError, command_env, fixture_text, logical_lines, macro_deck, run_deck
 
 __all__ = ["RawError", "Plot", "read_raw", "FitResult", "fit_biquad", "thd_dbc",
-           "settle_time", "SpiceError", "fixture_text", "logical_lines", "macro_deck",
+           "settle_time", "SpiceError", "command_env", "fixture_text", "logical_lines", "macro_deck",
            "run_deck"]

@@ -28,6 +28,17 @@ def run_deck(text: str, folder, name: str = "run.sp") -> str:
     return r.stdout
 
 
+def command_env() -> tuple:
+    """(run folder, header, netlist) that signoff gives a command bench: $SIGNOFF_DIR,
+    $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Raises SpiceError when one is not set."""
+    import os
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                Path(os.environ["SIGNOFF_NETLIST"]))
+    except KeyError as e:
+        raise SpiceError(f"{e.args[0]} is not set: run under signoff") from None
+
+
 def logical_lines(text: str) -> list:
     """Netlist lines with '+' continuations joined."""
     out = []

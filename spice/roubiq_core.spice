@@ -5,8 +5,9 @@
 *   Z3 --C2-- VSS: BP = Gm3*vZ3;  F2 <- X3.XP1 (+BP);  Z2 --C1-- VSS: LP = Gm2*vZ2
 * Outputs (currents out of the pins, read at REF): ILP = X2.XP1 (to the output stage),
 * IHP = X3.ZC, IBP1 = X2.ZC, IBP2 = X1.ZC, IBS = X1.XP2, IAP = X1.XP3 + X3.XN2.
-* Each cell builds only the outputs that are read (design review S4): zc_cfta_x1, _x2, _x3
-* differ from zc_cfta (all five, the lone-cell bench's cell) only in their output copies. X1's clamp is held off (Z1 stays on R to VIN).
+* Each cell builds only the outputs that are read (design review, S4): zc_cfta_x1, _x2,
+* _x3 differ from zc_cfta (all five, the lone-cell bench's cell) only in their output
+* copies. X1's clamp is held off (Z1 stays on R to VIN).
 * Design point: Gm1 = Gm2 = Gm3 = Gm, Gm*R = 1, C1 = 2*C2: Q = 0.707, exact all-pass,
 * w0 = Gm/(sqrt(2)*C2). Sizes of R, C1, C2 and their reasons: below.
 .subckt roubiq_core VDD VSS REF VIN PDI PDB CLAMP CLAMPB IB1 IB2 IB3 ILP IHP IBP1

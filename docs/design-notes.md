@@ -308,6 +308,30 @@ offset current at sigma 1.9 uA.
    apart: 0.6848 and 1.2458 MHz, a spread of 1.819 (the first cut's was 1.793) against
    the window's 1.857 (signoff sim ac, schematic with wire loads).
 
+### zc_cfta, second mismatch round (cell run: build/runs/zc_cfta/, not committed)
+Sizes only, so that the layout followed by its table. Causes found first:
+- The C_S lead does not spread f0: at each corner's own f0 it is nearly constant
+  (R_S*C_S against R_B*C2); with C_S cut to 2 x 2 um the fast_cold/slow_hot f0 ratio was
+  1.8277 against 1.8238. What spreads f0 is the mirrors' and follower's lag (gate and
+  junction capacitance times R_deg + 1/gm), nearly fixed at a fixed frequency and so
+  about 1.8 times larger at fast_cold's f0 than at slow_hot's.
+- The IBIAS line: 26 gates of 10/8 (about 9 pF against 1/gm of MB1, a pole near
+  1.6 MHz) took the tails' Cgd coupling from SA/SB (15 fF a unit at slow_hot, where
+  Vds - Vdsat is 0.1 V, 1.7 fF at fast_cold) and the MNZ sinks turned it into a
+  quadrature Z current: C_z 158 fF at slow_hot against 54 fF at fast_cold.
+Attempts (cell bench at five corners; ac for the ratio): C_S 2 x 2 um (excess 0.064 to
+0.083 rad, rejected); CC 8 x 8 and 3.5 x 3.5 um (no effect); MND/MNI 8/0.5 (alpha
+mismatch about 2.3 % against 1.7 %, rejected); p mirrors W=8 (gm_vdd 0.584 %), W=24
+(0.230 %), L=0.25 (0.179 %); RP L=25 (0.207 %); pair W=2 (Gm 40.7 uA/V, rejected);
+IBIAS unit 5/4 (ratio 1.7973) and 2.5/2 (1.7939, but the single MNR unit added about
+12 mV to the Z offsets, rejected); MNRK 1/1 (MNR 49 mV at slow_hot, rejected). Kept:
+IBIAS units 5/4, p mirrors 16/0.25, p bias units 16/6 (VBP up about 0.09 V, MNRK at
+slow_cold 60 to 105 mV): ratio 1.7963, gm_vdd 0.108 % at tt, the cells' least headroom
+97.0 mV at slow_cold and 93.3 mV at slow_hot, lp_q 50 of 50 inside (0.671 to 0.732),
+Z offsets sigma 11.9, 17.3, 10.3 mV (signoff sim, schematic with wire loads, the
+stacked bias of its copy). The doubled p bias units later showed their cost: VBP slews
+about 3 us after CLAMP at slow_cold (pending wake_budget).
+
 ### cgm_bias for mismatch (cell run: build/runs/cgm_bias/, not committed)
 Hand budget (the core loop linearised at the first cut's operating point, gm1
 100 uA/V, gm2 140 uA/V, R_B 9.31 kOhm, loop divisor 1.24): the core pair's offset
