@@ -45,7 +45,7 @@ not met or not built).
 ## Results
 
 Every figure below is from the sign-off run inside `.ci/run` on a clean clone, on
-2026-12-25 (05:23 to 05:29 UTC, 8 cores, 5 min 36 s). The filter core is the drawn one:
+2026-12-25 (05:33 to 05:41 UTC, 8 cores, 7 min 8 s; the run before it, 05:23 to 05:29, before the review mends, gave the same table). The filter core is the drawn one:
 its capacitance-only extraction is simulated in every bench of the macro (DRC, LVS,
 extraction and the planted layout fault pass in signoff/roubiq_core.toml; core area
 203,560 um^2, reported only). The bias, the output stage and pd_logic are simulated from
