@@ -14,7 +14,10 @@ ROUBIQ wake: PD release with a 40 mV DC input, bias start-up included, READY fro
 * (finding R8, architecture, Measuring). Tolerances fine enough
 * for the 0.4 mV band (finding R9). ngspice's default Sparse solver: KLU, which halved
 * the run, stopped at PD's release ('timestep too small', at vdd#branch) at every corner
-* once the core was extracted (design notes, Benches).
+* once the core was extracted (design notes, Benches). The sequencer's XSPICE devices
+* make ngspice cut its time-step tolerance trtol from 7 to 1 for the whole circuit;
+* 'set xtrtol=7' keeps the default of every other bench (a third of the run time; the
+* figures move by under 1 ns, design notes, Benches).
 .include fixture.spice
 .options reltol=1e-5 vntol=1e-8 abstol=1e-12 chgtol=1e-17
 Vdd VDD 0 {vdd}
@@ -36,6 +39,7 @@ let ref_mv = (v(lpout) - v(ref)) * 1e3
 echo "ref_step_mv = $&ref_mv"
 * only what the figures need is kept (kit notes: save only the nodes needed)
 save v(lpout) v(ref) v(ready) v(xdut.bias_ok) v(xdut.clamp) v(pd)
+set xtrtol=7
 tran 10n 31u 0 10n
 let vout = v(lpout) - v(ref)
 write wake.raw vout v(ready) v(xdut.bias_ok) v(xdut.clamp) v(pd)

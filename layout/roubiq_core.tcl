@@ -71,7 +71,7 @@ set groups {
   MPF    pfet_01v8        16    6     6  2   YF    VBP    VDD   VDD
   MPT    pfet_01v8        16    6     1  2   AT    VBP    VDD   VDD
   MPR    pfet_01v8        16    6     1  2   UR    VBP    VDD   VDD
-  MPT2   pfet_01v8        16    6     1  2   VCN   VBP    VDD   VDD
+  MPT2   pfet_01v8        8     6     1  2   VCN   VBP    VDD   VDD
   MPCP   pfet_01v8        0.84  2.5   1  1   VCP   VCP    SCP   VDD
   MKA    pfet_01v8        24    0.5   1  3   DA    VCP    UA    VDD
   MKB    pfet_01v8        24    0.5   1  3   DB    VCP    UB    VDD
@@ -108,7 +108,7 @@ set groups {
   MNIK   nfet_01v8        12    0.5   1  3   PI    VCN    YI    VSS
   MAL1   nfet_01v8_lvt    1     1     1  1   AL    AL     VSS   VSS
   MAL2   nfet_01v8_lvt    1     1     1  1   GC    AL     VSS   VSS
-  MNCN   nfet_01v8        0.5   2     1  1   VCN   VCN    SCN   VSS
+  MNCN   nfet_01v8        0.5   4     1  1   VCN   VCN    SCN   VSS
   MK1    nfet_01v8_lvt    2     0.35  1  1   Z     CLAMP  REF   VSS
   MS1    nfet_01v8        0.42  0.15  1  1   IBIAS PD     VSS   VSS
   MS4    nfet_01v8        0.42  0.15  1  1   NA    PD     VSS   VSS
@@ -159,14 +159,17 @@ set passives {
   RND   res   1     20    SND  VSS
   RNI   res   1     20    SNI  VSS
   RCP   res   1     100   SCP  VDD
-  RCN   res   1     308   SCN  VSS
+  RCN   res   1     585   SCN  VSS
   R     res   1     64    VIN  Z1
   CU    mim   29.4  29.4  -    VSS
 }
 # The longest bar drawn: R and R_S (about 65 um) stay single bars; only the long bias
-# resistors (RCN) are cut. The resistors that set Gm*R are never cut (architecture,
-# "Layout of the core"): a resize beyond maxbar stops the script.
-set maxbar 100.0
+# resistors (RCN in nine bars, RCP in two) are cut, at 70 um so that RCN's bank is no
+# wider than the rows beside it. Each bar of a cut resistor should be a whole number of
+# microns long: the extraction reads a bar's L to the micron (584 um in nine bars read
+# 576). The resistors that set Gm*R are never cut (architecture, "Layout of the core"):
+# a resize beyond maxbar stops the script.
+set maxbar 70.0
 set straight {R RS}
 # Output copies: the groups that build each mirrored output, and the minus side's
 # diode leg (NA), which only the XN outputs need. A cell drops the groups of every

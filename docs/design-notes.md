@@ -498,3 +498,27 @@ round held MP4 at +46 mV at fast_hot, but is not merged).
     2.0 %; analytic_f0 4.14 to 4.73 % and analytic_q 2.92 to 4.18 % over the five
     corners; cf_stability 63.5 to 69.0 deg (signoff sim ac, analytic, cfstab, five
     corners). The 29.4 um units are under the architecture's 30 um (pending).
+
+### Closing the corners round
+- core_iq 275.55 uA at tt against the three cells' 275 uA (sign-off run of
+  roubiq_core). Cause: every cell's VCN line ran its diode MNCN on a full VBP unit
+  (MPT2, 1.75 uA at tt of about 89.5 uA a cell) though VCN draws no DC. Fix: MPT2 8/6
+  (half a unit), MNCN 0.5/4 (the same current density at half the current) and RCN
+  585 (from 308; VCN within 3 mV of before at slow_cold, +4 mV at tt, +8 mV at
+  fast_hot), in the four zc_cfta sheets and the layout table. The longer RCN widened
+  its row: cut at 100 um (six bars) the core grew from 2.036e5 to 2.320e5 um^2, at
+  80 um (eight bars, one more row of bars in each cell) to 2.116e5; at 70 um (RCN in
+  nine bars, RCP in two) it is 2.055e5 um^2. Nine bars of 584/9 um failed LVS (the
+  extraction reads each bar's L to the micron: 576 um), so RCN is 585 um, nine bars of
+  65. core_iq 273.38 uA at tt on the extracted core (signoff run signoff/roubiq_core.toml,
+  DRC, LVS, extraction and the layout fault pass); op_headroom 101.75 mV at slow_cold
+  (cgm_bias's MP2; the cells' least 109.5 mV) and 114.61 mV at slow_hot (signoff sim op).
+- Wake bench time. The sequencer's XSPICE devices make ngspice cut trtol from 7 to 1
+  for the whole circuit ('Reducing trtol to 1 for xspice A devices'), and the wake
+  transient took 3.5 to 4 min a corner. 'set xtrtol=7' restores the default that every
+  other bench runs with: at slow_cold 7366 time points against 11840 and a transient
+  of 32 s against 56 s (ngspice's rusage, the two decks run side by side on an
+  otherwise idle machine, extracted core); settle_us 7.5201 against 7.5199 us, BIAS_OK
+  and CLAMP within 0.4 ns. At tt 35 s against 93 s for the whole run, settle 5.2282
+  against 5.2281 us. KLU ran the tt deck (31 s) but had stopped at PD's release at
+  every corner on the earlier core; the bench stays on Sparse.
