@@ -358,6 +358,19 @@ hand, 5.73 % measured (IB1, 50 samples).
    matches the stacked core. The macro keeps the first-cut bias until that is mended
    (signoff sim wake, tt and slow_hot; the first-cut bias with the new cells: settle
    4.18 us at slow_hot).
+5. Round 3 (not merged; cell run build/runs/cgm_bias/ of its own copy). Cause of the
+   slow_hot stop: SR1, the node between the PD-gated start-up pull-ups MPR1 and MPR2,
+   had no capacitance but their gates, and PD's 1 ns fall dragged it from 1.62 to
+   0.45 V within the edge; with the gates at VSS (MP13 holds SU in power-down) the
+   release ran. A start-up sense from NG (an NMOS copy of M1) and a BIAS_OK comparator
+   with both inputs from NG (M1 and M2 replicas, 5 rows each) trip at 0.73 to 0.78 of
+   the core current at all five corners, and the wake bench gave settle, BIAS_OK and
+   CLAMP of 2.90 / 0.75 / 1.23 us at tt, 2.41 / 0.71 / 1.17 at fast_hot and
+   3.87 / 1.48 / 2.38 at slow_hot, IB sigma 1.68 to 1.84 % (50 samples). It failed at
+   slow_cold (the macro's operating point fell back to a transient one and stopped at
+   1.001 us) and at fast_cold (the reference operating point landed on the off state:
+   a 0 mV reference step, so settle_us printed its 30 us bound). Open (pending
+   bias_mismatch).
 
 ### The core drawn (layout/roubiq_core.tcl)
 Built once for the first-cut cells and again for the three mismatch cells; signoff run
@@ -412,6 +425,25 @@ of signoff/roubiq_core.toml each time.
     about +12 mV on VCN, in all four sheets and the layout table): the macro's least
     headroom 101.8 mV at slow_cold (cgm_bias's MP2), 114.6 mV at slow_hot (signoff sim op,
     five corners).
+14. Short tracks (mends item 11). The channel router drew every track from its net's
+    first pin to a spine right of all rows. Changes: nets used only inside one cell get
+    a metal-4 spine among their own pins and every track ends at its last pin or its
+    spine; the sensitive tracks (DA, DB, NA, NB, PI, D, VCP, VBP, VCN, SA, SB) take the
+    top of each channel with 0.8 um gaps (1.6 um gave no more and cost 90 um of height);
+    rows reordered so that a net's rows are adjacent. A first try shorted X1's GC to VSS:
+    a spine crossed the via3 strip of the CC MIM's bottom plate, outside the kit cell's
+    box; the keep-out now covers it. Cell X2 (extracted, fF): DA 186 to 44, DB 171 to
+    45, NA 139 to 51, NB 145 to 48, PI 156 to 48, D 165 to 44, VCN 126 to 55, SA 149 to
+    72, VCP 190 to 105, VBP 203 to 110 (the long MPF/MPT/MPR gate bar and MNR2's spine
+    from the tail row). Port tracks now run side by side in the right-hand column
+    (IAP-REF 65 fF, PDB-PDI 46 fF). Area 2.148e5 to 2.083e5 um^2 before re-centring.
+    analytic at tt: f0_err 7.95 to 4.46 %, q_err 5.14 to 3.18 %; f0 fell from 0.943 to
+    0.858 MHz (the Z nodes' wiring is no longer offset by the lag) and the spread from
+    1.816 to 1.771. Re-centred: 27.82 um units gave 0.7975 to 1.4317 MHz, 29.5 um 0.7120
+    to 1.2657, 29.4 um 0.7167 (slow_hot) to 1.2746 MHz (fast_cold), margins 2.4 and
+    2.0 %; analytic_f0 4.14 to 4.73 % and analytic_q 2.92 to 4.18 % over the five
+    corners; cf_stability 63.5 to 69.0 deg (signoff sim ac, analytic, cfstab, five
+    corners). The 29.4 um units are under the architecture's 30 um (pending).
 
 ### out_stage: class-A range and headroom (cell run: build/runs/out_stage/, not committed)
 The first cut was class A with I0 = 3.5 uA on its input: dead at -10 uA of input
@@ -466,38 +498,6 @@ MP4 is 57.6 mV out of saturation (8.16 uA), and the output stage's MCG (-7.8 mV)
 MP2C (-1.8 mV) sit at its edge (signoff/crossings' op log). Kept as a case: the
 crossings configuration keeps the corner; not mended (the stacked bias of the second
 round held MP4 at +46 mV at fast_hot, but is not merged).
-5. Round 3 (not merged; cell run build/runs/cgm_bias/ of its own copy). Cause of the
-   slow_hot stop: SR1, the node between the PD-gated start-up pull-ups MPR1 and MPR2,
-   had no capacitance but their gates, and PD's 1 ns fall dragged it from 1.62 to
-   0.45 V within the edge; with the gates at VSS (MP13 holds SU in power-down) the
-   release ran. A start-up sense from NG (an NMOS copy of M1) and a BIAS_OK comparator
-   with both inputs from NG (M1 and M2 replicas, 5 rows each) trip at 0.73 to 0.78 of
-   the core current at all five corners, and the wake bench gave settle, BIAS_OK and
-   CLAMP of 2.90 / 0.75 / 1.23 us at tt, 2.41 / 0.71 / 1.17 at fast_hot and
-   3.87 / 1.48 / 2.38 at slow_hot, IB sigma 1.68 to 1.84 % (50 samples). It failed at
-   slow_cold (the macro's operating point fell back to a transient one and stopped at
-   1.001 us) and at fast_cold (the reference operating point landed on the off state:
-   a 0 mV reference step, so settle_us printed its 30 us bound). Open (pending
-   bias_mismatch).
-14. Short tracks (mends item 11). The channel router drew every track from its net's
-    first pin to a spine right of all rows. Changes: nets used only inside one cell get
-    a metal-4 spine among their own pins and every track ends at its last pin or its
-    spine; the sensitive tracks (DA, DB, NA, NB, PI, D, VCP, VBP, VCN, SA, SB) take the
-    top of each channel with 0.8 um gaps (1.6 um gave no more and cost 90 um of height);
-    rows reordered so that a net's rows are adjacent. A first try shorted X1's GC to VSS:
-    a spine crossed the via3 strip of the CC MIM's bottom plate, outside the kit cell's
-    box; the keep-out now covers it. Cell X2 (extracted, fF): DA 186 to 44, DB 171 to
-    45, NA 139 to 51, NB 145 to 48, PI 156 to 48, D 165 to 44, VCN 126 to 55, SA 149 to
-    72, VCP 190 to 105, VBP 203 to 110 (the long MPF/MPT/MPR gate bar and MNR2's spine
-    from the tail row). Port tracks now run side by side in the right-hand column
-    (IAP-REF 65 fF, PDB-PDI 46 fF). Area 2.148e5 to 2.083e5 um^2 before re-centring.
-    analytic at tt: f0_err 7.95 to 4.46 %, q_err 5.14 to 3.18 %; f0 fell from 0.943 to
-    0.858 MHz (the Z nodes' wiring is no longer offset by the lag) and the spread from
-    1.816 to 1.771. Re-centred: 27.82 um units gave 0.7975 to 1.4317 MHz, 29.5 um 0.7120
-    to 1.2657, 29.4 um 0.7167 (slow_hot) to 1.2746 MHz (fast_cold), margins 2.4 and
-    2.0 %; analytic_f0 4.14 to 4.73 % and analytic_q 2.92 to 4.18 % over the five
-    corners; cf_stability 63.5 to 69.0 deg (signoff sim ac, analytic, cfstab, five
-    corners). The 29.4 um units are under the architecture's 30 um (pending).
 
 ### Closing the corners round
 - core_iq 275.55 uA at tt against the three cells' 275 uA (sign-off run of
