@@ -6,7 +6,7 @@ ROUBIQ core: the drawn roubiq_core alone at its DC operating point
 * operating-point shortcut: a failed op turns silently into a transient one) and the
 * last 5 us averaged. Prints core_iq_ua (the core's own supply current, bias apart)
 * and z1_mv, z2_mv, z3_mv (Z1..Z3 against REF).
-.include build/netlist/cgm_bias.spice
+.include ../build/netlist/cgm_bias.spice
 .options reltol=1e-5
 Vdd VDD 0 {vdd}
 Vddb VDDB 0 {vdd}
