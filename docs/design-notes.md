@@ -522,3 +522,10 @@ round held MP4 at +46 mV at fast_hot, but is not merged).
   and CLAMP within 0.4 ns. At tt 35 s against 93 s for the whole run, settle 5.2282
   against 5.2281 us. KLU ran the tt deck (31 s) but had stopped at PD's release at
   every corner on the earlier core; the bench stays on Sparse.
+- cgm_bias's cascodes over the five corners (signoff sim op, five corners, schematic;
+  Vds - Vdsat in mV, Vds in brackets): MP2 102 (192) at slow_cold, 123 (256) at tt,
+  118 (319) at fast_hot; MP4 503 (560), 247 (329), -67 (73). The low-voltage cascode's
+  Vsd (MP9A in triode under the MP9B diode, twice MP4's current density) rises where
+  MP2's Vsg falls, so at fast_hot MP4 leaves saturation, as at the ff 125 C 1.62 V
+  crossing (-58 mV). Not mended; listed (bias_cascode_fast_hot) for the bias's
+  redesign, which must set that Vsd from a replica that tracks MP2's Vdsat.
