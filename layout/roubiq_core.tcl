@@ -125,6 +125,15 @@ set groups {
   MA1    pfet_01v8_lvt    8     0.5   1  2   AL    REF    AT    AT
   MA2    pfet_01v8_lvt    8     0.5   1  2   GC    F      AT    AT
   MC     pfet_01v8_lvt    24    0.35  1  4   D     GC     F     F
+  MWD    pfet_01v8        16    6     1  1   DET   VBP    VDD   VDD
+  MWU    pfet_01v8        0.42  0.5   1  1   DET   BST    VDD   VDD
+  MWIP   pfet_01v8        0.42  0.5   1  1   BST   DET    VDD   VDD
+  MWS    nfet_01v8        0.84  2.7   1  1   WS    IBIAS  VSS   VSS
+  MWSW   nfet_01v8        0.42  0.15  1  1   DET   BST    WS    VSS
+  MWR    nfet_01v8        0.42  0.15  1  1   DET   PD     VSS   VSS
+  MWIN   nfet_01v8        0.42  0.15  1  1   BST   DET    VSS   VSS
+  MWB    nfet_01v8        1     0.15  1  1   VBP   BST    WB    VSS
+  MWL    nfet_01v8        10    1     1  1   WB    IBIAS  VSS   VSS
 }
 # Passives of the cell and of the core: res_high_po W x L (as in the schematic; each
 # bar is drawn 0.16 um short, the length that Magic adds back at extraction, and a
@@ -208,13 +217,19 @@ set capnet {C1 Z2 C2 Z3}
 # followers sit together; the N cascodes, N mirror and the D row above them. The
 # power-down switches, MNRK and MNR2's stripe stand at the left ends of their rows,
 # where the spines of the nets they touch run; the VCN diode MNCN before its RCN.
+# The VBP wake booster (MW*) fills the right end of the P mirror row, which VBP's spine
+# passes and whose channel has VDD already; its pfets on an n-well island there, so that
+# its detector node DET stays one short track (spread over three rows it carried 42 fF
+# of wiring and tripped late); none sets a ratio.
 set rowplan {
   {n   {cc MB1 MT1 MT2 MNR2 MNR MNZ MNC}}
   {n   {one MNRK} {res RS} {mim CS} {one MNZK} {one MNCK} {one MK1}}
   {iso {isl SA {{one M1A/a}}} {isl SB {{one M1B}}} {isl SA {{one M1A/b}}} {isl XB {{one MB2}}}}
   {n   {res RPP1 RPP2 RPA RPP3 RPAN}
        {nw VDD {{one MPP1} {one MPP2} {one MPA} {one MPP3} {one MPAN}}}
-       {res RPN1 RPB RPN2 RPBN} {nw VDD {{one MPN1} {one MPB} {one MPN2} {one MPBN}}}}
+       {res RPN1 RPB RPN2 RPBN} {nw VDD {{one MPN1} {one MPB} {one MPN2} {one MPBN}}}
+       {one MWB} {one MWL} {one MWS} {one MWSW} {one MWR} {one MWIN}
+       {nw VDD {{one MWIP} {one MWU} {one MWD}}}}
   {p   {one MKA} {one MKB} {one MKP1} {one MKP2} {one MKP3} {one MKN1} {one MKN2}
        {one MKBN} {one MKAN} {one MKR} {one MKF} {one MKII} {one MKZ} {one MKC}}
   {p   {one MS2} {one MS3} {one MS6} {one MS7} {one MS9} {one MPT2} {cc MPF MPT MPR}

@@ -529,3 +529,84 @@ round held MP4 at +46 mV at fast_hot, but is not merged).
   MP2's Vsg falls, so at fast_hot MP4 leaves saturation, as at the ff 125 C 1.62 V
   crossing (-58 mV). Not mended; listed (bias_cascode_fast_hot) for the bias's
   redesign, which must set that Vsd from a replica that tracks MP2's Vdsat.
+
+### zc_cfta: VBP at wake-up
+The split of the wake budget (architecture, Budgets: bias to BIAS_OK <= 3 us, clamp
+delay 0.5 us, loops <= 1 us, filter to 1 % <= 2 us) was missed though wake_settle was
+met. Cause: in every cell VBP is set by one diode branch (MNR, one I_B/4 unit, about
+1.7 uA at tt) that must pull about 7 pF of p bias-unit gates (MPF x6, MPT, MPR, MPT2,
+all L=6 for matching) from VDD to its operating point after power-down. On the drawn
+core VBP reached 1 % of its final value 0.76 to 0.82 us (tt), 1.45 to 1.78 us
+(slow_cold), 0.18 to 0.22 us (slow_hot), 1.20 to 1.28 us (fast_cold) and 0.31 to
+0.39 us (fast_hot) after CLAMP fell; meanwhile the unbiased followers let Z2 and Z3
+run to VSS, and LPOUT swung -257/+216 mV at slow_cold and up to -340/+468 mV
+(fast_hot) before settling (signoff sim wake, five corners, and a copy of its deck under
+build/ that also saves the cells' VBP, VCP, VCN and Z nodes; 1 % band taken about each
+node's 21 to 31 us mean, times from CLAMP's fall).
+
+Fix: a self-timed booster in each cell, the same in all four sheets, no new port (X1's
+CLAMP is tied off, so nothing gated by CLAMP would act there). PD arms it: MWR pulls
+the detector node DET low, so the inverter MWIP/MWIN holds BST high. When IBIAS comes
+up after the release, MWL (nfet 10/1 on IBIAS, about 4 units) pulls VBP down through
+the switch MWB beside MNR's unit, and the detector MWD (pfet 16/6, one VBP unit, so it
+tracks MPR over corners) is compared with MWS (nfet 0.84/2.7 on IBIAS, 0.15 to 0.22 of
+a unit) through MWSW. Once MWD out-runs MWS (MPR at about a fifth of its final
+current), DET rises, BST falls, MWSW and MWB open and MWU latches DET at VDD. Once on,
+and in power-down, no booster device carries current: core_iq 273.378 uA at tt as
+before (signoff run signoff/roubiq_core.toml), i_active 428.83 uA as before and i_pd
+7.533 nA against 7.495 nA (signoff sim supply, tt). Layout: all nine devices at the
+right end of the P mirror row, the pfets on an n-well island there.
+
+Attempts that failed on the way (signoff sim wake, schematic with wire loads unless the
+drawn core is named, and the probed copy of the deck):
+1. MWS 1.25/8 (10 um^2 of gate on IBIAS): IBIAS's rise coupled DET up to 0.38 V at
+   slow_cold before the sink conducted, half way to the inverter's threshold. Fix:
+   0.42/2.7 (1.1 um^2, later 0.84/2.7): DET stays under 0.05 V until the trip.
+2. Latch without MWU: at fast_hot the macro's operating point failed gmin and source
+   stepping and the transient fallback landed on the off bias (ref_step_mv 0.53,
+   settle_us printed its 30 us bound). Cause: once tripped, DET was held by nothing but
+   MWD in triode at zero current. Fix: MWU (BST low holds DET at VDD): true gmin
+   stepping converges, as it did without the booster (I(VDD) 680.48 against 680.41 uA).
+3. MWU and MWIP at L=0.15: an L=0.15 pfet leaks 15 nA at Vsg=0 at fast_hot (4 pA at
+   L=0.5; DC deck of the kit's models), which lifted DET over the threshold 0.25 us
+   after the release, before IBIAS came: the booster tripped unarmed; fast_hot settle
+   2.96 us, LPOUT -300/+206 mV, VBP 1 % 0.38 us after CLAMP. Fix: L=0.5: settle
+   2.52, 3.18, 3.78, 1.72 and 2.20 us (tt, slow_cold, slow_hot, fast_cold, fast_hot).
+4. First drawn core (the n devices beside MNRK, MWD beside the VBP sources, the latch
+   pfets at the end of the cascode row): DET carried 42 fF of wiring against about
+   5 fF of estimated wire load, so it tripped late: VBP undershot by 80 to 120 mV, its
+   1 % came 0.29 us after CLAMP at fast_cold and LPOUT swung to +197 mV there (MWD 4/6,
+   MWS 0.42/2.7). Fix: every booster device in one row, and MWD 6/6 with MWS 0.84/2.7
+   (more detector current): DET 30 fF, undershoot 70 to 100 mV, fast_cold +170 mV.
+5. Sizes on the drawn core (its extracted netlist with the booster's W edited, the
+   probed deck, fast_cold first): the undershoot comes from DET's charging delay, not
+   from the boost: MWL 5/1 left VBP's dip (0.68 V against 0.735 V) and moved its 1 % to
+   0.49 us after CLAMP (LPOUT -229/+322 mV); MWL 16/1 with MWB 2/0.15 dipped to 0.668 V;
+   MWIN 1.5/0.15 (a lower threshold) gained 2 mV; MWD 12/6 with MWS 1.26/2.7 dipped to
+   0.679 V, with MWS 0.84/2.7 to 0.689 V. Kept: MWD 16/6, MWS 0.84/2.7: 0.702 V, 1 %
+   0.11 to 0.20 us after CLAMP, LPOUT +114 mV.
+6. Beside MNRK the booster's tracks (DET, BST, WS, WB, IBIAS, PDI, VDD) added 7.2 um of
+   channel a cell: 2.0965e5 um^2. In the P mirror row, whose channel has VDD and which
+   VBP's spine and the IBIAS and PDI port spines pass, 6.0 um: 2.0897e5 um^2 (from
+   2.055e5; signoff run signoff/roubiq_core.toml: DRC, LVS, extraction, the layout
+   fault pass).
+
+Result on the drawn core (signoff sim wake, five corners; before -> after):
+
+| corner | settle_us | clamp_us | VBP 1 % after CLAMP (us, X1..X3) | VBP dip (mV) | LPOUT - REF (mV) |
+|---|---|---|---|---|---|
+| tt | 5.23 -> 2.54 | 1.48 | +0.76..+0.82 -> -0.26..-0.13 | 17 to 31 | -308/+411 -> -49/+41 |
+| slow_cold | 7.53 -> 3.20 | 1.88 | +1.45..+1.78 -> -0.10..+0.01 | 21 to 34 | -257/+216 -> -32/+35 |
+| slow_hot | 3.83 -> 3.76 | 2.37 | +0.18..+0.22 -> -0.88..-0.69 | 10 to 25 | -76/+35 -> -63/+36 |
+| fast_cold | 4.93 -> 1.80 | 0.87 | +1.20..+1.28 -> +0.11..+0.20 | 19 to 33 | -286/+337 -> -28/+114 |
+| fast_hot | 3.11 -> 2.42 | 1.42 | +0.31..+0.39 -> -0.56..-0.45 | 3 to 17 | -340/+468 -> -88/+46 |
+
+The filter now settles to 1 % 0.93 (fast_cold) to 1.38 us (slow_hot) after CLAMP. The
+dips of LPOUT at tt and fast_hot are 40 to 60 ns after CLAMP falls, the clamp's own
+release with VBP already settled. At fast_cold CLAMP falls 0.25 us after BIAS_OK, while
+VCP and VCN still settle (VCN to 1 % 0.38 to 0.46 us after CLAMP, from MPT2's
+overdrive in VBP's dip): that is the +114 mV. Unchanged (signoff sim op, ac, cell):
+op_headroom 101.75 mV (slow_cold) and 114.61 mV (slow_hot), floating_gates 0; LP f0
+0.94899, 0.71671 and 1.2767 MHz at tt, slow_hot and fast_cold (0.94928, 0.71747 and
+1.2755 before), Q 0.70405, 0.69691, 0.70059 (0.70503, 0.69757, 0.70103); loop_excess
+0.00735 rad and gm_vdd 0.1118 % at tt.
