@@ -142,14 +142,21 @@ def main():
             re.finditer(r"^dev (\d+) (\S+) (\S+) (\S+)\s*$", stdout, re.M)}
     if sorted(vals) != list(range(len(mos))):
         die(f"read {len(vals)} devices' figures for {len(mos)} MOSFETs")
+    # Drain and source by the operating point: an extraction names the two ends of each
+    # finger of a device its own way round (alternate fingers face opposite ways), so
+    # a pin list is turned to put the drain where an n device's higher and a p device's
+    # lower end is. Parallel fingers then read alike, and a stack reads as one.
+    for k, (path, model, pins, *_r) in enumerate(mos):
+        if not all(np.isfinite(vals[k])):
+            die(f"{path}: no finite vds, vdsat, id")
+        if vals[k][0] * (1 if "nfet" in model else -1) < 0:
+            mos[k] = (path, model, [pins[2], pins[1], pins[0]] + list(pins[3:]), *_r)
     # A unit below the top of a series stack (its drain is the source of a device on
     # the same gate) is part of one long composite device: only the top unit is judged.
     stacked = {(p[2], p[1]) for _, m, p, *_r in mos}
     worst, low = {}, []
     for k, (path, model, pins, block, inst, sub) in enumerate(mos):
         vds, vdsat, i_d = vals[k]
-        if not all(np.isfinite([vds, vdsat, i_d])):
-            die(f"{path}: no finite vds, vdsat, id")
         if (abs(i_d) < 10e-9 or pins[0] == pins[1] or (sub, inst) in TRIODE
                 or block in LOGIC or (pins[0], pins[1]) in stacked):
             continue

@@ -104,8 +104,8 @@ set groups {
   MLA    nfet_01v8        8     0.5   1  2   NA    VCN    VA    VSS
   MLN1   nfet_01v8        8     0.5   1  2   XN1   VCN    VN1   VSS
   MLN2   nfet_01v8        8     0.5   1  2   XN2   VCN    VN2   VSS
-  MLD    nfet_01v8        12    0.5   1  3   D     VCN    VD    VSS
-  MNIK   nfet_01v8        12    0.5   1  3   PI    VCN    YI    VSS
+  MLD    nfet_01v8        2.5   0.5   1  1   D     VCN    VD    VSS
+  MNIK   nfet_01v8        2.5   0.5   1  1   PI    VCN    YI    VSS
   MAL1   nfet_01v8_lvt    1     1     1  1   AL    AL     VSS   VSS
   MAL2   nfet_01v8_lvt    1     1     1  1   GC    AL     VSS   VSS
   MNCN   nfet_01v8        0.5   4     1  1   VCN   VCN    SCN   VSS

@@ -610,3 +610,23 @@ op_headroom 101.75 mV (slow_cold) and 114.61 mV (slow_hot), floating_gates 0; LP
 0.94899, 0.71671 and 1.2767 MHz at tt, slow_hot and fast_cold (0.94928, 0.71747 and
 1.2755 before), Q 0.70405, 0.69691, 0.70059 (0.70503, 0.69757, 0.70103); loop_excess
 0.00735 rad and gm_vdd 0.1118 % at tt.
+
+### op bench: every finger judged
+The op bench took a device as the lower unit of a series stack when its drain was the
+source of a device on the same gate. The extraction names each finger of a device its
+own way round (alternate fingers face opposite ways), so the fingers of every drawn
+multi-finger device passed that test against each other and none was judged: MLD, MNIK,
+MC, MNZK, MNCK, MPT2 and the others drawn in fingers (found while reading X2's XP1
+cascode, whose fingers were skipped). Fix: the bench turns each device's pin list by
+its operating point (drain at an n device's higher and a p device's lower end) before
+it looks for stacks. Judged so, the D-side cascode MLD (12/0.5 in three fingers) sat
+67.6 mV above Vdsat at slow_hot on the drawn core (signoff sim op, slow_hot), under the
+90 mV budget: VD = VCN - Vgs(MLD) left MLD little, while MND below it had 239 mV. Fix:
+MLD and its copy-side twin MNIK 2.5/0.5 (a higher Vgs puts VD and YI lower): MLD
+101.5 mV at slow_hot, MND and MNI 104.7 and 102.7 mV at slow_cold (4/0.5 gave 88.9 mV
+at slow_hot); the macro's least headroom 99.8 mV at slow_cold (X3's MFZ) and 91.6 mV at
+slow_hot (X1's MC, also judged now). Cost: loop_excess at fast_cold 0.0155 to 0.0176
+rad (cell bench, five corners, schematic), analytic_f0 at slow_hot 4.71 to 4.81 %
+(signoff sim ac analytic, tt, slow_hot, fast_cold, extracted core); alpha, gm_vdd
+(0.1118 % at tt), the Z offsets (sigma 11.8 to 12.0, 17.8 to 17.9, 8.8 mV over 50
+samples) and Q hold.
