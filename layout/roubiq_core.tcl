@@ -10,7 +10,7 @@
 # stripe, gate bar, tap or terminal; a track ends at its last pin. A net used in more
 # than one row runs on a vertical metal-4 spine: a cell's own (inner) net beside its
 # pins, a port or probed net to the right of all rows, where spines whose heights do
-# not overlap share a column. The MIM array lies at the bottom, then X3, X2, X1 and
+# not overlap share a column, and the follower inputs F1..F3 left of all rows. The MIM array lies at the bottom, then X3, X2, X1 and
 # the input resistor R.
 #
 # Matching (architecture, "Mismatch" and "Layout of the core"):
@@ -145,7 +145,7 @@ set groups {
 set passives {
   RS    res   1     67    SB   SA
   CS    mim   15.5  15.5  SA   SB
-  CC    mim   5     5     GC   VSS
+  CC    mim   2.5   2.5   GC   VSS
   RPA   res   1     33    VDD  SPA
   RPP1  res   1     33    VDD  SPP1
   RPP2  res   1     33    VDD  SPP2
@@ -170,7 +170,7 @@ set passives {
   RCP   res   1     100   SCP  VDD
   RCN   res   1     585   SCN  VSS
   R     res   1     64    VIN  Z1
-  CU    mim   29.4  29.4  -    VSS
+  CU    mim   29.56 29.56 -    VSS
 }
 # The longest bar drawn: R and R_S (about 65 um) stay single bars; only the long bias
 # resistors (RCN in nine bars, RCP in two) are cut, at 70 um so that RCN's bank is no
@@ -250,6 +250,8 @@ set wide {VDD 2.0 VSS 2.0}
 set probes {GC AT}
 set ports {VDD VSS REF VIN PDI PDB CLAMP CLAMPB IB1 IB2 IB3 ILP IHP IBP1 IBP2 IBS IAP}
 set inner {Z1 Z2 Z3 F1 F2 F3}
+# Inner nets whose spines run left of all rows (below, Spines).
+set leftsp {F1 F2 F3}
 # Inner nets of a cell that the mirror and bias accuracy hangs on (mirror gates, bias
 # lines, the degenerated sources): their tracks take the top of each channel and a
 # wider gap, so no other stub crosses them and no neighbour runs at minimum spacing.
@@ -806,10 +808,15 @@ set xc $x0
 foreach wn [dict keys $wide] {
   foreach o $order {if {[lindex $o 0] eq $wn} {dict set spx $wn [expr {$xc+[wid $wn]/2}]; set xc [expr {$xc+[wid $wn]+0.6}]}}
 }
-# The integrator and follower nodes get columns of their own, 1.6 um apart, so that
-# no other net runs beside them along the core.
+# The integrator nodes get columns of their own, 1.6 um apart, so that no other net
+# runs beside them along the core. The follower inputs F1..F3 run left of all rows,
+# 2.6 um apart: every pin of theirs (MKF, MC, MA2, MS8 and the output cascodes that
+# drive them) stands in the left half of its row, and each um of their tracks costs
+# current at F (the F track's capacitance against the follower's input impedance).
+set xl -1.5
 foreach o $order {
   set n [lindex $o 0]
+  if {$n in $leftsp} {dict set spx $n [expr {$xl-$TRK/2}]; set xl [expr {$xl-3.0}]; continue}
   if {$n in $inner} {dict set spx $n [expr {$xc+$TRK/2}]; set xc [expr {$xc+2.0}]}
 }
 foreach o $order {

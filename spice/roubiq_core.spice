@@ -25,7 +25,7 @@ X3 VDD VSS REF IB3 PDI PDB CLAMP CLAMPB F3 Z3 IHP F2 F1 IAP zc_cfta_x3
 * mismatch cells (Gm 46.5 uA/V, alpha 0.9995), so the all-pass is 1.3 % off and the
 * LPOUT Q 0.705 at tt on the extracted core (signoff sim ac, tt).
 XR VIN Z1 VSS sky130_fd_pr__res_high_po W=1 L=64 mult=1 m=1
-* C2 and C1: 29.4 um unit MIMs (about 1.75 pF each), separate devices so that each
+* C2 and C1: 29.56 um unit MIMs (about 1.75 pF each), separate devices so that each
 * draws its own mismatch; C1 = 2*C2 in units (6 and 3). Centring (finding R1) on the
 * extracted core, LPOUT f0 from signoff sim ac with the free-numerator fit. With the
 * first layout of these cells, 30.54 um units gave 0.7322 MHz at slow_hot and
@@ -34,15 +34,18 @@ XR VIN Z1 VSS sky130_fd_pr__res_high_po W=1 L=64 mult=1 m=1
 * gates, so less loop lag) lowered f0 and the spread: 30.94 um gave 0.6488 and
 * 1.1493 MHz (1.771); 27.82 um 0.7975 and 1.4317; 29.5 um 0.7120 and 1.2657; 29.4 um
 * 0.7167 MHz at slow_hot, 0.9487 MHz at tt and 1.2746 MHz at fast_cold (margins 2.4
-* and 2.0 %). The units are below the architecture's 30 um: the drawn core's own
-* capacitance sets the size (design notes, The core drawn, item 14).
-XC2A Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 m=1
-XC2B Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 m=1
-XC2C Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 m=1
-XC1A Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 m=1
-XC1B Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 m=1
-XC1C Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 m=1
-XC1D Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 m=1
-XC1E Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 m=1
-XC1F Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=29.4 L=29.4 MF=1 m=1
+* and 2.0 %). With the follower inputs' spines left of the rows and CC 2.5 um (design
+* notes, zc_cfta: F at 10 MHz) 29.4 um gave 0.7188 and 1.2936 MHz; 29.56 um 0.7113 MHz
+* at slow_hot, 0.9390 MHz at tt and 1.2794 MHz at fast_cold (margins 1.6 and 1.6 %).
+* The units are below the architecture's 30 um: the drawn core's own capacitance sets
+* the size (design notes, The core drawn, item 14).
+XC2A Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=29.56 L=29.56 MF=1 m=1
+XC2B Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=29.56 L=29.56 MF=1 m=1
+XC2C Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=29.56 L=29.56 MF=1 m=1
+XC1A Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=29.56 L=29.56 MF=1 m=1
+XC1B Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=29.56 L=29.56 MF=1 m=1
+XC1C Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=29.56 L=29.56 MF=1 m=1
+XC1D Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=29.56 L=29.56 MF=1 m=1
+XC1E Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=29.56 L=29.56 MF=1 m=1
+XC1F Z2 VSS sky130_fd_pr__cap_mim_m3_1 W=29.56 L=29.56 MF=1 m=1
 .ends roubiq_core

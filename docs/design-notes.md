@@ -630,3 +630,227 @@ rad (cell bench, five corners, schematic), analytic_f0 at slow_hot 4.71 to 4.81 
 (signoff sim ac analytic, tt, slow_hot, fast_cold, extracted core); alpha, gm_vdd
 (0.1118 % at tt), the Z offsets (sigma 11.8 to 12.0, 17.8 to 17.9, 8.8 mV over 50
 samples) and Q hold.
+### zc_cfta: F at 10 MHz
+Budget (architecture, Budgets, current follower): under 0.5 % of the current into F lost
+to the capacitance of what drives it, up to 10 MHz. Measured on the drawn core with two
+decks copied under build/ (not committed), at each of the five corners:
+- C_ext, what drives each F: the extracted devices of the other cells with a drain on
+  Fn (the output cascodes MKxx and MLxx), their other nets held at the full circuit's
+  operating point, plus every extracted capacitor on Fn except those to the receiving
+  cell's own nets; AC at 10 MHz, C = Im(I)/w. Before: 12.9 fF of drains (25.8 at F3)
+  and 201, 199 and 274 fF of wiring: C_ext 214, 212 and 300 fF at tt (the same within
+  2 fF at every corner), against the 100 to 150 fF assumed so far. The wiring was the
+  F tracks: each F pin (MKF, MC, MA2, MS8, the drivers' cascodes) sits 4 to 63 um from
+  its row's left end, and every track ran from it to the F spine right of all rows,
+  115 to 170 um, six or seven tracks a net, beside REF, IAP, Z2 and the other F spines
+  (F1-F2 51 fF, F3-IAP 42 fF).
+- Z_F, the receiving cell's input impedance: the macro of the ac bench on the
+  extracted core, with the cell's own F pins (and its own nets' coupling to F) moved
+  behind a 0 V source; AC current into Fn; Z_F = (v(F) - v(REF))/i(source). (v(F) alone
+  carries REF's ripple from the output currents near f0.) The cell bench's
+  cell_rf10_ohm is the schematic with estimated wire loads; the extracted GC (29 fF of
+  wiring) and AT (50 fF) make the drawn loop slower: 3.92 kOhm at tt against 2.97.
+- Lost fraction |x/(1 + x)|, x = jw*C_ext*Z_F, at 1 and 10 MHz.
+
+Before (CC 5x5, F spines right of the rows):
+
+| corner | C_ext F1/F2/F3 (fF) | \|Z_F\| 1 MHz (Ohm) | \|Z_F\| 10 MHz (Ohm) | lost 1 MHz | lost 10 MHz | cell_rf10_ohm |
+|---|---|---|---|---|---|---|
+| tt | 214/212/300 | 620-657 | 3921-4054 | 0.08-0.12 % | 5.47-8.19 % | 2967 |
+| slow_cold | 215/213/302 | 804-824 | 5745-5923 | 0.11-0.16 % | 8.22-12.34 % | 4456 |
+| slow_hot | 215/213/303 | 826-843 | 5555-5729 | 0.11-0.16 % | 7.95-11.97 % | 4305 |
+| fast_cold | 213/211/298 | 476-508 | 2787-2893 | 0.06-0.10 % | 3.82-5.69 % | 2033 |
+| fast_hot | 213/211/298 | 792-828 | 2656-2753 | 0.11-0.16 % | 3.63-5.40 % | 2027 |
+
+What sets Z_F at 10 MHz (operating point at tt, cell bench deck): MC carries 10.33 uA
+at gm 146 uS and gm/gds 8.4 into the degenerated diode D (R_D about 11.6 kOhm); the
+amplifier MA1/MA2 runs 0.87 uA a side, gm 14.6 uS, into GC (CC 53 fF, MC's gate 23 fF,
+wiring). Z_F = (r_o + R_D)/(1 + gm*r_o*(1 + A)) with A = gm_A/(g_o + jw*C_GC): 500 Ohm
+at DC (A0 16.6), and at 10 MHz, above the loop's dominant pole, about
+(1/gm)*(1 + R_D/r_o)*f/f_a, f_a = gm_A/(2*pi*C_GC). The loop's second pole is F's
+own, gm/(2*pi*C_F) with C_F = C_ext plus the cell's own 46 fF (67 MHz at tt at F3): a
+phase margin of 60 deg caps f_a near 0.6 of it. So at the limit
+Z_F(10 MHz) >= 2*pi*f*C_F*(1 + R_D/r_o)/(0.6*gm^2) and the lost fraction grows as
+(2*pi*f)^2*C_ext*C_F/(0.6*gm^2): the capacitance at F counts twice, the follower's
+gm squared. A lone-cell deck (the cell bench with the extracted GC, AT, AL and D
+wiring added and C_ext on F; 66.4 deg and 3.78 kOhm at tt against cfstab's 64.2 deg
+and 3.92 kOhm at X3) gave, with no current added (tt, C_ext 300 fF; PM, |Z_F| at
+10 MHz, lost):
+CC 4x4 61.6 deg, 3.23 kOhm, 6.4 %; 3x3 56.7 deg, 2.76 kOhm, 5.5 %; 1x1 48.9 deg,
+2.19 kOhm, 4.3 %; MA1/MA2 16/0.5 64.7 deg, 3.62 kOhm; MC 48/0.35 65.7 deg, 4.07 kOhm
+(more gate on GC); MC 12/0.35 65.9 deg, 3.88 kOhm; MC 34/0.5 63.1 deg, 4.12 kOhm; a
+resistor in series with CC (a phase-lead zero): 80 kOhm with CC 5x5 80.3 deg but 3.56 kOhm,
+with 3x3 61.2 deg and 2.75 kOhm (the phase it buys does not lower Z_F, whose floor is
+GC's own capacitance). The free 0.5 uA a cell (core_iq 273.38 of 275 uA) on the tail
+raises f_a and lowers the margin as CC's cut does: at a given margin it gains nothing.
+
+Attempts (the same change in all four sheets and in the layout table; signoff sim
+cfstab and cell at the five corners, the two decks above on the extracted core):
+1. CC 5x5 to 4x4: |Z_F| at 10 MHz 3321-3469 Ohm at tt, 4921-5114 at slow_cold,
+   2359-2475 at fast_cold; lost 4.60-6.95 % at tt, up to 10.57 % (slow_cold, F3);
+   cell_rf10_ohm 2383 (tt) to 3567 (slow_cold); cf_stability 59.06 deg at fast_cold
+   (X3) and 59.59 at tt: under the architecture's 60 deg for 15 % less Z_F. Not kept.
+2. The F1..F3 spines left of all rows (layout/roubiq_core.tcl: leftsp; 3 um apart),
+   every F track now from its pins to the left edge, 4 to 63 um: C_ext 109, 93 and
+   138 fF at tt (wiring 120, 101, 133 fF; the couplings to REF, IAP, Z2 and IB1 gone,
+   F1-F2 17 fF, F2-F3 19 fF). Z_F unchanged (3920-4052 Ohm at tt), lost at 10 MHz
+   halved: 2.34-3.64 % at tt, 3.39-5.44 % at the slow corners; cf_stability 73.35 to
+   77.25 deg. Kept as the base of attempt 3.
+3. Attempt 2 and CC 2.5x2.5 (the margin that the smaller F pole gave spent on the
+   loop's bandwidth): cf_stability 64.38 (fast_hot, X3) to 69.06 deg, X3's unity gain
+   33.6 MHz at tt (19.4 before); results below. Kept.
+
+After (attempt 3, with the MIM units re-centred to 29.56 um):
+
+| corner | C_ext F1/F2/F3 (fF) | \|Z_F\| 1 MHz (Ohm) | \|Z_F\| 10 MHz (Ohm) | lost 1 MHz | lost 10 MHz | cell_rf10_ohm |
+|---|---|---|---|---|---|---|
+| tt | 109/93/138 | 536-563 | 2612-2764 | 0.03-0.05 % | 1.54-2.46 % | 1713 |
+| slow_cold | 110/94/140 | 627-642 | 3831-4036 | 0.04-0.06 % | 2.30-3.67 % | 2468 |
+| slow_hot | 111/94/141 | 686-699 | 3751-3948 | 0.04-0.06 % | 2.26-3.61 % | 2516 |
+| fast_cold | 108/92/136 | 427-456 | 1875-1992 | 0.03-0.04 % | 1.09-1.73 % | 1191 |
+| fast_hot | 108/92/137 | 769-802 | 1897-1998 | 0.05-0.07 % | 1.11-1.74 % | 1327 |
+
+The loss is down 2.9 to 3.4 times and still 2.2 to 7.3 times over the budget. The
+faster followers lag less at f0, so f0 rose (0.7188 MHz at slow_hot, 1.2936 MHz at
+fast_cold with 29.4 um units, 0.5 % under the window's top); 29.56 um units put it at
+0.7113, 0.9390 (tt) and 1.2794 MHz, margins 1.6 and 1.6 % (spread 1.799 against
+1.781 before). Unchanged or within the rows: loop_excess 0.00734 rad (tt), -0.00562 to
+0.0155 over the corners; gm_vdd 0.1118 %; analytic_f0 2.83 to 4.43 %, analytic_q 2.98
+to 3.64 %; op_headroom 101.75 mV (slow_cold) and 114.61 mV (slow_hot), floating_gates 0;
+core_iq 273.378 uA; signoff run signoff/roubiq_core.toml: DRC, LVS, extraction and the
+layout fault pass, area 2.1048e5 um^2 (2.0897e5 before: the F spines add about 8.5 um of
+width left of the rows, the right-hand columns lose 6 um).
+
+Out of reach within the current budget. What meeting it would cost (the lone-cell
+deck above with C_ext 139 fF, the follower's units MPF, MKF, MC and the D diode
+MND/MLD/RND scaled k times, the amplifier MPT, MA1/MA2, MAL1/MAL2 j times, CC chosen
+for about 62 deg; PM, |Z_F| at 10 MHz, lost):
+k = j = 1, CC 2.5: 65.9 deg, 2.57 kOhm, 2.29 % (tt); 3.36 % (slow_cold), 3.28 %
+(slow_hot). k = j = 2, CC 3: 63.3 deg, 971 Ohm, 0.85 % (tt). k = j = 3, CC 3.5: 62.0
+deg, 585 Ohm, 0.51 % (tt). k = j = 4, CC 4: 0.37 % (tt), 0.52 % (slow_cold), 0.55 %
+(slow_hot). k = j = 5, CC 4.5: 0.41 % (slow_cold), 0.44 % (slow_hot). The budget at
+every corner takes about five times today's follower and loop amplifier: MC 51.7 uA
+and a 8.7 uA tail at tt, +48 uA a cell and +145 uA for the three (against the 1.6 uA
+left in the cells' 275 uA), if the added follower current is taken out again at D by a
+sink of its own; carried through the alpha copies (PI, Z and ZC branches at the
+follower's current) it is about +170 uA a cell. Area: MC 120/0.35, 30 MPF units of
+16/6 (about 2600 um^2 more a cell with MKF, MND and the sink), about 4 % of the core.
+At C_ext 85 fF (drains and a few tens of um of F wiring) k = j = 2 would give 0.52 % at
+tt and k = j = 3 0.30 %. Found on the way: at slow_cold MC carries 7.3 uA (VBP's unit
+current follows the bias), under the budget's class-A 10 uA, which holds at tt (10.33
+uA), slow_hot (10.83 uA), fast_cold (10.28 uA) and fast_hot (15.43 uA).
+
+The sign-off run of signoff/roubiq.toml (-j 3) ends SIGNOFF OPEN with model_f0 alone
+failing (pending): lp_f0 0.71128 to 1.2794 MHz, lp_q 0.6908 to 0.71215, lp_q_mismatch
+0.65938 to 0.75476, thd -52.63 dBc (slow_cold), i_active 428.83 uA, i_pd 6.93 nA,
+wake_settle 3.779 us (slow_hot), cf_stability 64.381 deg, analytic 4.4252 and 3.6385 %,
+loop_excess 0.0155 rad (fast_cold), gm_vdd 0.1118 %, op_headroom 101.75 mV, z1..z3
+offsets sigma 11.77, 16.76 and 10.10 mV (50 samples), out_class_a 1.0141 uA. The
+offsets read 11.17, 14.64 and 9.04 mV on the core before; capacitance does not enter
+the operating point, and the extraction renumbers every device, so the same seed deals
+the mismatch draws to other devices: with --seed 2 the core before reads 12.83, 17.29
+and 9.29 mV and this one 13.68, 18.23 and 9.43 mV (signoff sim ac --corner tt --seed 2).
+
+Commands: make netlist layout; signoff sim signoff/roubiq.toml cell --corner
+tt,slow_cold,slow_hot,fast_cold,fast_hot -j 3; the same for cfstab, analytic, ac
+(--samples 0) and op (slow_cold, slow_hot); signoff run signoff/roubiq_core.toml -j 2;
+signoff run signoff/roubiq.toml -j 3 (below).
+
+### out_stage: input impedance (a redesign, not merged; cell run: build/runs/out_stage/ of its own copy)
+Budget (architecture, Budgets and the block table): input about 0.45 kOhm or lower at
+1 MHz and the input-and-mirror pole at 100 MHz or more at every corner. The cell run
+(build/runs/out_stage/, not committed) is two copies of the stage, each on its own
+cgm_bias (IB4), REF as the bench fixture presents it, an AC current into IN with no
+DC and 100 fF from IN to VSS (the ILP net of the extracted core: 93 fF of wiring plus
+X2's XP1 drains). Copy a drives R_L and the 2 pF sample capacitor (offset, input);
+copy b holds LPOUT at REF with a 0 V source (current gain i_out/i_in, its -3 dB
+frequency, which is the pole figure, its peaking, and the one-pole equivalent of its
+phase at 1 MHz, fp = 1 MHz / tan(-phase)). First cut with this deck: input 0.64 to
+1.46 kOhm at 1 MHz, -3 dB 57 to 80 MHz with 1.6 to 2.7 dB of peaking (43 to 65 MHz
+with no capacitance on IN), fp 26 to 38 MHz, LPOUT offset -8.9 (slow_cold) to +9.1 mV
+(fast_hot), 86.0 uA at tt. Causes: the input is the flipped voltage follower's loop
+gain, gm(MCG) times the impedance at B times the shunts' gm, and the mirror pole is
+the L=2 and L=1 copies (the diode node d3 alone 3.1 ns of the 5.0 ns delay at tt).
+Attempts, in order (figures from the cell run, five corners, 100 fF unless noted):
+1. Mirrors at L=0.5 (MN1A, MN2, M1, MP2, MP3, MP4, MN3, MN4 with their references),
+   nothing else: -3 dB 178 to 324 MHz with no capacitance on IN, but the input still
+   0.51 to 1.25 kOhm (MCG's gain at B only 17 at tt, 9 at slow_hot, where MCG sits
+   98 mV from triode) and the offset +37.5 mV at fast_hot (pfet_01v8_lvt at L=0.5 has
+   gm/gds 8 to 21: DIBL between diodes at Vgs and copies at VDD/2). Fix: cascodes.
+2. Low-voltage cascodes on every mirror (NMOS on vcn, PMOS on vcp, each line a diode on
+   a res_high_po drop): 13 to 26 dB of peaking once the ILP net's 100 fF sat on IN
+   (the inductive input against it near 100 MHz; MCG's 30 uS could not damp it). MCG
+   at 3u with a cascode MCGC: input 0.23 to 0.39 kOhm, peaking 1.3 to 3.7 dB with CAB,
+   8 to 21 dB without it, worse with capacitance on B. Cause: vb, now behind RVB,
+   followed IN through MCG's Cgs, so MCG lost its gm where the loop needed it. Fix:
+   CVB (0.8 pF) on vb, the cascode lines decoupled (CVCN 0.2 pF, CVCP 0.8 pF: MP4C's
+   0.9 pF of Cgs moved vcp and delayed the P-path current by 1 to 2 ns), a snubber
+   RSN/CSN on IN; CAB (0.3 pF across the control) removed: with A following B by 0.3
+   to 1.5 (corner-dependent), it added up to 0.15 pF at B.
+3. PMOS mirror at L=0.5 with its diode cascoded (MP3C): MP3C out of saturation at
+   slow_hot (-55 mV) and fast_hot (-269 mV), ratio error 13.5 % at fast_hot (+28 mV of
+   offset). Cause: pfet_01v8_lvt keeps |Vt| 0.29 V at L=0.5 at ss 125 C and 0.09 V at
+   ff 125 C, and a cascoded diode needs Vt above the cascode's Vdsat plus 180 mV of
+   margins. Fix: MP3/MP4 at L=0.75, MP3C and MP4C wide at equal density (a narrower
+   MP4C put MP4 30 mV lower and cost 4 % of gain), N-path ratio x4 then x2.5 (the d3
+   node 2.1 ns to about 1 ns at slow_cold for 2Iq = 9 uA more). At fast_hot MP3C still
+   runs in triode: the P-path ratio errs by 2.7 % there (LPOUT +5 mV); no row judges
+   fast_hot headroom.
+4. Input offset current: with 3u into IN and Ib1 through B, the sink MNB2 (5u from the
+   IBIAS diode) against the PMOS units from vgp gave -0.70 to +0.74 uA (LPOUT -18.6 to
+   +13 mV) over the corners: the NMOS and PMOS references' DIBL differ by corner. Fix:
+   MNB2 copies MPX, a replica of one PMOS unit on two NMOS diodes (xr near IN's level);
+   PMOS bias units at L=4; MNX and MNB2 nfet_01v8 W=4 L=4 (the x4 copy of a lvt W=2
+   L=2 unit gave 0.48 uA sigma over 30 samples, now 0.22 uA, as the first cut's 0.23).
+5. The LP source out of saturation: with IN 0.30 V above REF at slow_hot (RVB2 40 um,
+   MCG W=24), X2's XP1 PMOS cascode had -8.6 mV of headroom (153 mV in the first cut;
+   read from signoff sim op at slow_hot, whose row skips that device: the extraction
+   names its drain and source the other way round, so it reads as a stack). Fix: MCG and
+   MCGC W=32 (Vdsat 0.13 V at ss 125 C), RVB2 6 um: IN 0.18 V above REF at slow_hot,
+   XP1's cascode 106 mV (212 mV at slow_cold).
+6. The macro's operating point: with the sheet's first device order the wake bench at
+   slow_cold fell back to a transient operating point on the off state (0 mV
+   reference step, settle_us printed as its 30 us bound; signoff sim wake
+   --corner slow_cold). True gmin stepping converged for 8 of 12 random device orders
+   of this stage and for 6 of 6 of the first cut (the wake deck's operating point at
+   slow_cold, build/runs/out_stage/wakedbg/). The sheet lists its devices in an order
+   whose wake operating point converges at every corner; ac and thd at slow_cold still
+   fall back to the transient one (below). The fragility is the pending operating-point
+   item, with less margin than in the first cut.
+7. Class-A range under mismatch: out_class_a 0.093 uA (sample 45, signoff sim ac
+   --corner tt, 50 samples): the quiescent current fell to 65 % in that sample. Cause:
+   the VP stack replica M1R (W=0.85 L=0.5, 16.7 mV sigma) and MCPR set Iq. Fix: M1R
+   W=3.4, MCP and MCPR W=16, MNP W=3.6 L=4 (Iq 4.7 uA at tt): 0.620 uA, against 0.922 in
+   the first cut.
+8. The vcp line grew 1.7 times from ss -40 C to ss 125 C (u times res_high_po), so MP3
+   (slow_cold) and MP3C (slow_hot) could not both hold 90 mV. Fix: MNCP at L=4 as MNP:
+   1.34 times; RCP 165 um. With RCP 150 um the THD at fast_hot was -52.34 dBc (MP4 84 mV
+   from triode there); with 165 um -53.34 dBc.
+Result (cell run, 100 fF on IN): input 146 to 234 Ohm at 1 MHz, -3 dB 110 (slow_cold)
+to 172 MHz (fast_cold), peaking 0.08 to 0.71 dB (102 to 159 MHz, under 0.2 dB, with no
+capacitance on IN; 103 to 160 MHz, 0.8 to 2.2 dB, with 200 fF), fp 47 to 77 MHz,
+current gain 9.88 to 10.04, LPOUT offset +3.5 to +7.1 mV, the stage's own current
+115.5 uA at tt (+29.5 uA). Mismatch (30 samples at tt, this stage and its cgm_bias
+only): LPOUT offset sigma 12.2 mV (first cut 6.9 mV), current gain sigma 5.2 % (2.2 %),
+input offset current sigma 0.22 uA (0.23 uA): the fast copies are small (MN1A W=4
+L=0.5, M1 W=2.25 L=0.5), and matching them as the first cut did would cost the pole its
+margin at slow_cold (a variant with MN1A W=4 L=0.75 and M1 W=3 L=0.75: -3 dB 72 MHz at
+slow_cold, offset sigma 13.5 mV). Macro (signoff sim, then signoff run
+signoff/roubiq.toml): i_active 464.8 uA (428.8), out_class_a 0.620 uA (0.922), lp_thd
+-59.1 / -58.4 / -67.3 / -56.4 / -53.3 dBc at tt / slow_cold / slow_hot / fast_cold /
+fast_hot (first cut -59.2 / -52.7 / -54.2 / -58.2 / -59.2), lp_gain_db -0.18 to +0.03
+(-0.42 to -0.28), LPOUT offset +2.9 to +7.1 mV (-9.8 to +7.1), wake_settle 7.40 us at
+slow_cold (7.52), op_headroom 101.2 mV (slow_cold, MP3) and 108.9 mV (slow_hot); over 50
+samples lpout_off_mv sigma 22.5 mV (20.4) and lp_gain_db sigma 0.43 dB (0.27). In the
+sign-off run the ac and thd benches at slow_cold took their operating points from
+ngspice's transient fallback (signoff's note; the macro on, 302 uA, every figure out):
+the fragility of item 6.
+Verdict: not merged. The input impedance and the pole of the architecture's budget were
+met, but the stage drew 29.5 uA more, its offset and gain matching halved (the fast
+copies are small), two devices ran out of saturation at fast_hot, and the macro's
+operating point at slow_cold fell to the off state with one device order of the sheet:
+an operating point that the netlist order decides marks a stage that may also not start
+in silicon, and the first cut's stage has none of these faults. What the budget buys is
+small here: the LP source is a cascoded copy of megaohms, so 0.86 against 0.17 kOhm at
+1 MHz moves 0.05 % of the LP current, and the 69 MHz pole adds 0.8 degrees at f0
+outside the loops. The first-cut stage stays (pending out_input).
