@@ -522,6 +522,18 @@ round held MP4 at +46 mV at fast_hot, but is not merged).
   and CLAMP within 0.4 ns. At tt 35 s against 93 s for the whole run, settle 5.2282
   against 5.2281 us. KLU ran the tt deck (31 s) but had stopped at PD's release at
   every corner on the earlier core; the bench stays on Sparse.
+- The wake bench's reference operating point at slow_cold failed every stepping method
+  once MLD and MNIK were narrowed and CC shrunk (clean-clone CI run at 09:31 UTC): the
+  transient fallback landed on the off state, so the reference step read 0 mV and
+  settle_us printed its 30 us bound, though the transient itself settled to 27.9 mV.
+  Direct ngspice runs had converged, which hid it: signoff runs ngspice in its HSPICE
+  compatibility mode ('hs a'), and in that mode the same deck failed (reproduced with
+  set ngbehavior=hsa). Tried on that deck's operating point alone: gminsteps=10 or
+  100 and srcsteps=100 (fail, off state); reltol 1e-4 (converges, 27.8987 mV, but the
+  architecture's Measuring asks for 1e-5); rshunt=1e12, 1 pS from every node to
+  ground (converges at 1e-5 by true gmin stepping, 27.8984 mV). The wake deck has
+  rshunt=1e12: settle_us 3.27, 2.54 and 2.42 us at slow_cold, tt and fast_hot (signoff
+  sim wake). The fragility itself stays listed (op_convergence).
 - cgm_bias's cascodes over the five corners (signoff sim op, five corners, schematic;
   Vds - Vdsat in mV, Vds in brackets): MP2 102 (192) at slow_cold, 123 (256) at tt,
   118 (319) at fast_hot; MP4 503 (560), 247 (329), -67 (73). The low-voltage cascode's
