@@ -45,49 +45,50 @@ not met or not built).
 ## Results
 
 Every figure below is from the sign-off run inside `.ci/run` on a clean clone, on
-2026-12-25 (05:33 to 05:41 UTC, 8 cores, 7 min 8 s; the run before it, 05:23 to 05:29, before the review mends, gave the same table). The filter core is the drawn one:
+2026-12-25 (09:46 to 09:54 UTC, 8 cores, 7 min 43 s). The filter core is the drawn one:
 its capacitance-only extraction is simulated in every bench of the macro (DRC, LVS,
-extraction and the planted layout fault pass in signoff/roubiq_core.toml; core area
-203,560 um^2, reported only). The bias, the output stage and pd_logic are simulated from
-their schematics with estimated wire loads, which is why signoff's status reads "on the
-schematic". Verdict of both configurations: `SIGNOFF OPEN` (not signed off): every
-failure is on signoff/pending. Every locked row is met at every corner but model_f0,
-whose model is not built yet. The table was written by `python3 docs/results_table.py`
-from that run's spec/values.csv and spec/table.md; a cell with several figures holds
-one per case of the bench (bias: PD release, 1 us ramp, 100 us ramp; the 100 us ramp
-reads 0.0 because the bias has settled before VDD reaches 1.62 V); the mismatch rows
-give the range, or the statistic, over the 50 samples. Stretch rows gate nothing.
+extraction and the planted layout fault pass in signoff/roubiq_core.toml, which ends
+`SIGNOFF PASS`; core area 210,480 um^2, reported only). The bias, the output stage and
+pd_logic are simulated from their schematics with estimated wire loads, which is why
+signoff's status reads "on the schematic". Verdict of the macro's configuration:
+`SIGNOFF OPEN` (not signed off): every failure is on signoff/pending. Every locked row
+is met at every corner but model_f0, whose model is not built yet. The table was
+written by `python3 docs/results_table.py` from that run's spec/values.csv and
+spec/table.md; a cell with several figures holds one per case of the bench (bias: PD
+release, 1 us ramp, 100 us ramp; the 100 us ramp reads 0.0 because the bias has
+settled before VDD reaches 1.62 V); the mismatch rows give the range, or the
+statistic, over the 50 samples. Stretch rows gate nothing.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
-| lp_f0 | 0.7 to 1.3 MHz | 0.94874 | 0.76631 | 1.18258 | 0.71669 | 1.27461 | met on the schematic |
-| lp_f0_stretch | 0.85 to 1.15 MHz | 0.94874 | 0.76631 | 1.18258 | 0.71669 | 1.27461 | missed on the schematic (stretch) |
-| lp_q | 0.6 to 0.81 | 0.70507 | 0.7138 | 0.69178 | 0.69759 | 0.70172 | met on the schematic |
-| lp_q_mismatch | 0.6 to 0.81 | 0.66639 to 0.74289 over 50 samples at tt |  |  |  |  | met on the schematic |
-| lp_thd | at most -40 dBc | -59.21 | -52.67 | -59.22 | -54.25 | -58.07 | met on the schematic |
-| lp_thd_stretch | at most -46 dBc | -59.21 | -52.67 | -59.22 | -54.25 | -58.07 | met on the schematic (stretch) |
-| i_active | at most 500 uA | 430.997 |  |  |  |  | met on the schematic |
-| i_pd | at most 1 uA | 0.00746673 |  |  |  |  | met on the schematic |
-| wake_settle | at most 10 us | 5.2824 | 7.5768 | 3.0648 | 4.5091 | 4.9965 | met on the schematic |
-| ready_after_settle | at least 0 us | 4.846 | 2.5516 | 7.0637 | 5.6194 | 5.132 | met on the schematic |
+| lp_f0 | 0.7 to 1.3 MHz | 0.93916 | 0.75944 | 1.17578 | 0.71073 | 1.27955 | met on the schematic |
+| lp_f0_stretch | 0.85 to 1.15 MHz | 0.93916 | 0.75944 | 1.17578 | 0.71073 | 1.27955 | missed on the schematic (stretch) |
+| lp_q | 0.6 to 0.81 | 0.70341 | 0.71277 | 0.68692 | 0.69584 | 0.70293 | met on the schematic |
+| lp_q_mismatch | 0.6 to 0.81 | 0.66564 to 0.75182 over 50 samples at tt |  |  |  |  | met on the schematic |
+| lp_thd | at most -40 dBc | -59.17 | -52.69 | -59.07 | -54.19 | -58.13 | met on the schematic |
+| lp_thd_stretch | at most -46 dBc | -59.17 | -52.69 | -59.07 | -54.19 | -58.13 | met on the schematic (stretch) |
+| i_active | at most 500 uA | 428.855 |  |  |  |  | met on the schematic |
+| i_pd | at most 1 uA | 0.00693534 |  |  |  |  | met on the schematic |
+| wake_settle | at most 10 us | 2.5466 | 3.2668 | 2.4155 | 3.7805 | 1.8398 | met on the schematic |
+| ready_after_settle | at least 0 us | 7.5818 | 6.8616 | 7.7129 | 6.3479 | 8.2887 | met on the schematic |
 | bias_startup | at most 10 us | 1.2252 / 1.1139 / 0.0 | 1.202 / 1.0188 / 0.0 | 1.376 / 1.3231 / 0.0 | 1.7814 / 1.5227 / 0.0 | 0.6685 / 0.7795 / 0.0 | met on the schematic |
-| cf_stability | at least 45 deg | 64.248 | 69.02 | 64.816 | 65.932 | 63.455 | met on the schematic |
-| analytic_f0 | at most 5 % | 4.4765 | 4.3748 | 4.5037 | 4.7302 | 4.1381 | met on the schematic |
-| analytic_q | at most 5 % | 3.366 | 3.7745 | 3.0144 | 4.1781 | 2.9213 | met on the schematic |
+| cf_stability | at least 45 deg | 63.309 | 68.339 | 62.849 | 64.27 | 63.533 | met on the schematic |
+| analytic_f0 | at most 5 % | 4.4454 | 4.0242 | 4.2342 | 4.5028 | 2.9075 | met on the schematic |
+| analytic_q | at most 5 % | 3.0212 | 3.2987 | 3.0905 | 3.6197 | 2.8495 | met on the schematic |
 | model_f0 | at most 5 % |  |  |  |  |  | not measured |
-| lp_f0_tt | 0.7 to 1.3 MHz | 0.94874 |  |  |  |  | met on the schematic |
+| lp_f0_tt | 0.7 to 1.3 MHz | 0.93916 |  |  |  |  | met on the schematic |
 | seq_bench | at most 0 | 0.0 |  |  |  |  | met |
-| loop_excess | at most 0.02 rad | 0.00736 | 0.00355 | 0.01141 | -0.00563 | 0.01562 | met on the schematic |
-| gm_vdd | -0.2 to 0.2 % | 0.1122 |  |  |  |  | met on the schematic |
-| z1_offset | at most 20 mV | sigma 11.1386 over 50 samples at tt |  |  |  |  | met on the schematic |
-| z2_offset | at most 20 mV | sigma 16.5851 over 50 samples at tt |  |  |  |  | met on the schematic |
-| z3_offset | at most 20 mV | sigma 8.70069 over 50 samples at tt |  |  |  |  | met on the schematic |
-| out_class_a | at least 0 uA | 1.21058 to 3.73579 over 50 samples at tt |  |  |  |  | met on the schematic |
-| op_headroom | at least 90 mV |  | 101.75 |  | 114.61 |  | met on the schematic |
+| loop_excess | at most 0.02 rad | 0.00792 | 0.00511 | 0.01055 | -0.00685 | 0.01758 | met on the schematic |
+| gm_vdd | -0.2 to 0.2 % | 0.1118 |  |  |  |  | met on the schematic |
+| z1_offset | at most 20 mV | sigma 10.0885 over 50 samples at tt |  |  |  |  | met on the schematic |
+| z2_offset | at most 20 mV | sigma 12.8014 over 50 samples at tt |  |  |  |  | met on the schematic |
+| z3_offset | at most 20 mV | sigma 10.3642 over 50 samples at tt |  |  |  |  | met on the schematic |
+| out_class_a | at least 0 uA | 1.33214 to 3.16915 over 50 samples at tt |  |  |  |  | met on the schematic |
+| op_headroom | at least 90 mV |  | 99.8 |  | 91.61 |  | met on the schematic |
 | floating_gates | at most 0 | 0.0 |  |  |  |  | met on the schematic |
 
 The core's own row, core_iq (the three cells' current at tt, the architecture's 275 uA
-for them), reads 275.55 uA on the extraction (pending).
+for them), reads 273.385 uA on the extraction (met), in the same run.
 
 ## Commands
 

@@ -866,3 +866,10 @@ in silicon, and the first cut's stage has none of these faults. What the budget 
 small here: the LP source is a cascoded copy of megaohms, so 0.86 against 0.17 kOhm at
 1 MHz moves 0.05 % of the LP current, and the 69 MHz pole adds 0.8 degrees at f0
 outside the loops. The first-cut stage stays (pending out_input).
+
+### Sign-off time
+The clean-clone CI run at the end of the corners round (09:46 to 09:54 UTC, 8 cores):
+the whole of `.ci/run`, both sign-off configurations with their faults, 7 min 43 s,
+under the 30 minutes asked for. One bench at one corner: the wake bench, the longest,
+takes about 32 s of transient at slow_cold on an idle machine (Closing the corners
+round).
