@@ -871,5 +871,9 @@ outside the loops. The first-cut stage stays (pending out_input).
 The clean-clone CI run at the end of the corners round (09:46 to 09:54 UTC, 8 cores):
 the whole of `.ci/run`, both sign-off configurations with their faults, 7 min 43 s,
 under the 30 minutes asked for. One bench at one corner: the wake bench, the longest,
-takes about 32 s of transient at slow_cold on an idle machine (Closing the corners
-round).
+took 70 s at slow_cold (`time signoff sim signoff/roubiq.toml wake --corner
+slow_cold` on an idle machine, 09:55 UTC), over the 60 s asked for: its reference
+operating point takes 24 s there (dynamic gmin stepping fails, true gmin stepping
+converges; the deck's operating point alone, timed), and the transient about 45 s
+(32 s before the last cell changes, CC 2.5 um and MLD 2.5/0.5). Listed
+(wake_bench_time).
