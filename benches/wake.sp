@@ -17,7 +17,7 @@ ROUBIQ wake: PD release with a 40 mV DC input, bias start-up included, READY fro
 * once the core was extracted (design notes, Benches). The sequencer's XSPICE devices
 * make ngspice cut its time-step tolerance trtol from 7 to 1 for the whole circuit;
 * 'set xtrtol=7' keeps the default of every other bench (a third of the run time; the
-* figures move by under 1 ns, design notes, Benches).
+* figures move by under 1 ns, design notes, Closing the corners round).
 .include fixture.spice
 * rshunt: 1 pS from every node to ground (about 1 pA a node; the Z nodes' 50 MOhm move
 * by 0.005 %), without which the reference operating point at slow_cold fails every
