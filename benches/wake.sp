@@ -22,8 +22,10 @@ ROUBIQ wake: PD release with a 40 mV DC input, bias start-up included, READY fro
 * rshunt: 1 pS from every node to ground (about 1 pA a node; the Z nodes' 50 MOhm move
 * by 0.005 %), without which the reference operating point at slow_cold fails every
 * stepping method and the transient fallback lands on the off state (design notes,
-* Closing the corners round).
-.options rshunt=1e12 reltol=1e-5 vntol=1e-8 abstol=1e-12 chgtol=1e-17
+* Closing the corners round). noopiter: the operating point goes straight to gmin
+* stepping, since the plain Newton start fails there anyway (same reference, 11 s in
+* place of 24 s at slow_cold).
+.options rshunt=1e12 noopiter reltol=1e-5 vntol=1e-8 abstol=1e-12 chgtol=1e-17
 Vdd VDD 0 {vdd}
 Vpd PD 0 DC 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
 Vin VINS REF 40m

@@ -875,5 +875,9 @@ took 70 s at slow_cold (`time signoff sim signoff/roubiq.toml wake --corner
 slow_cold` on an idle machine, 09:55 UTC), over the 60 s asked for: its reference
 operating point takes 24 s there (dynamic gmin stepping fails, true gmin stepping
 converges; the deck's operating point alone, timed), and the transient about 45 s
-(32 s before the last cell changes, CC 2.5 um and MLD 2.5/0.5). Listed
+(32 s before the last cell changes, CC 2.5 um and MLD 2.5/0.5). With noopiter (the
+operating point straight to gmin stepping, as the plain Newton start failed there
+anyway) the reference is the same, 27.8984 mV, in 11 s of operating point (rshunt
+1e11 gave 8.8 s but a 3 uV different reference and ten times the shunt; itl1=1000
+18.8 s), and the bench 62 s (the same timing, 10:05 UTC): still just over; listed
 (wake_bench_time).
