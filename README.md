@@ -45,7 +45,7 @@ not met or not built).
 ## Results
 
 Every figure below is from the sign-off run inside `.ci/run` on a clean clone, on
-2026-12-25 (09:46 to 09:54 UTC, 8 cores, 7 min 43 s). The filter core is the drawn one:
+2026-12-25 (09:59 to 10:07 UTC, 8 cores, 7 min 11 s; the run before it, 09:46 to 09:54, before the wake deck's noopiter, gave the same table). The filter core is the drawn one:
 its capacitance-only extraction is simulated in every bench of the macro (DRC, LVS,
 extraction and the planted layout fault pass in signoff/roubiq_core.toml, which ends
 `SIGNOFF PASS`; core area 210,480 um^2, reported only). The bias, the output stage and

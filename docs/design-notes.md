@@ -868,8 +868,8 @@ small here: the LP source is a cascoded copy of megaohms, so 0.86 against 0.17 k
 outside the loops. The first-cut stage stays (pending out_input).
 
 ### Sign-off time
-The clean-clone CI run at the end of the corners round (09:46 to 09:54 UTC, 8 cores):
-the whole of `.ci/run`, both sign-off configurations with their faults, 7 min 43 s,
+The clean-clone CI run at the end of the corners round (09:59 to 10:07 UTC, 8 cores):
+the whole of `.ci/run`, both sign-off configurations with their faults, 7 min 11 s,
 under the 30 minutes asked for. One bench at one corner: the wake bench, the longest,
 took 70 s at slow_cold (`time signoff sim signoff/roubiq.toml wake --corner
 slow_cold` on an idle machine, 09:55 UTC), over the 60 s asked for: its reference
@@ -879,5 +879,6 @@ converges; the deck's operating point alone, timed), and the transient about 45 
 operating point straight to gmin stepping, as the plain Newton start failed there
 anyway) the reference is the same, 27.8984 mV, in 11 s of operating point (rshunt
 1e11 gave 8.8 s but a 3 uV different reference and ten times the shunt; itl1=1000
-18.8 s), and the bench 62 s (the same timing, 10:05 UTC): still just over; listed
+18.8 s), and the bench 62 s (the same timing, 09:58 UTC; the deck alone under ngspice
+64 s): still just over; listed
 (wake_bench_time).
