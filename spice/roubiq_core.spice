@@ -35,8 +35,9 @@ XR VIN Z1 VSS sky130_fd_pr__res_high_po W=1 L=64 mult=1 m=1
 * 1.1493 MHz (1.771); 27.82 um 0.7975 and 1.4317; 29.5 um 0.7120 and 1.2657; 29.4 um
 * 0.7167 MHz at slow_hot, 0.9487 MHz at tt and 1.2746 MHz at fast_cold (margins 2.4
 * and 2.0 %). With the follower inputs' spines left of the rows and CC 2.5 um (design
-* notes, zc_cfta: F at 10 MHz) 29.4 um gave 0.7188 and 1.2936 MHz; 29.56 um 0.7113 MHz
-* at slow_hot, 0.9390 MHz at tt and 1.2794 MHz at fast_cold (margins 1.6 and 1.6 %).
+* notes, zc_cfta: F at 10 MHz) 29.4 um gave 0.7188 and 1.2936 MHz; 29.56 um, with MLD
+* and MNIK 2.5/0.5 too, 0.7107 MHz at slow_hot, 0.9392 MHz at tt and 1.2796 MHz at
+* fast_cold (margins 1.5 and 1.6 %; ac in the final clean-clone sign-off run).
 * The units are below the architecture's 30 um: the drawn core's own capacitance sets
 * the size (design notes, The core drawn, item 14).
 XC2A Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=29.56 L=29.56 MF=1 m=1
