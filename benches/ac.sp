@@ -8,12 +8,18 @@ ROUBIQ ac: VIN to LPOUT, 1 kHz to 100 MHz, 40 points a decade
 * bound, so it ends the run with an error (a failure, never a pass).
 * The operating point must show the macro on (VDD current above 100 uA, a tenth of
 * the budget's floor would be a dead bias): else the deck prints no figure and fails.
+* keepopinfo: the AC analysis keeps its operating point as a plot (op1), so the offsets
+* and currents come from the one operating point that the response is linearised at;
+* a separate op before it solved the same point twice (gmin stepping each time; 14 s
+* against 9 s a run at slow_cold, design notes, Sign-off time).
+.options keepopinfo
 .include fixture.spice
 Vdd VDD 0 {vdd}
 Vpd PD 0 0
 Vin VINS REF DC 0 AC 1
 .control
-op
+ac dec 40 1k 100Meg
+setplot op1
 let ivdd_ua = -i(vdd) * 1e6
 echo "op_ivdd_ua = $&ivdd_ua"
 if ivdd_ua < 100
@@ -42,7 +48,7 @@ echo "lpout_off_mv = $&lpout_off_mv"
 echo "out_ia_ua = $&out_ia_ua"
 echo "out_ib_ua = $&out_ib_ua"
 echo "out_margin_ua = $&out_margin_ua"
-ac dec 40 1k 100Meg
+setplot ac1
 let hlp = v(lpout) - v(ref)
 write ac.raw hlp
 .endc

@@ -11,15 +11,17 @@ Vdd VDD 0 {vdd}
 Vpd PD 0 0
 Vin VINS REF DC 0 SIN(0 40m 100k)
 .control
-op
-let ivdd_ua = -i(vdd) * 1e6
+* only what the figures need is kept (kit notes: save only the nodes needed)
+save v(lpout) v(ref) vdd#branch
+tran 19.53125n 50u 10u 19.53125n
+* The macro must draw over 100 uA at the record's first point (10 us), else the deck
+* prints no figure and fails; a separate op before the transient solved its initial
+* operating point a second time, by gmin stepping each time.
+let ivdd_ua = -i(vdd)[0] * 1e6
 if ivdd_ua < 100
-  echo "ERROR: the macro draws $&ivdd_ua uA at its operating point: it is off"
+  echo "ERROR: the macro draws $&ivdd_ua uA at the start of the record: it is off"
   quit 1
 end
-* only what the figures need is kept (kit notes: save only the nodes needed)
-save v(lpout) v(ref)
-tran 19.53125n 50u 10u 19.53125n
 let vout = v(lpout) - v(ref)
 linearize vout
 write thd.raw vout

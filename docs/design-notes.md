@@ -880,5 +880,67 @@ operating point straight to gmin stepping, as the plain Newton start failed ther
 anyway) the reference is the same, 27.8984 mV, in 11 s of operating point (rshunt
 1e11 gave 8.8 s but a 3 uV different reference and ten times the shunt; itl1=1000
 18.8 s), and the bench 62 s (the same timing, 09:58 UTC; the deck alone under ngspice
-64 s): still just over; listed
-(wake_bench_time).
+64 s): still just over; listed (then as wake_bench_time, now bench_time, below).
+
+The next round, on the same design (timings with `time signoff sim signoff/roubiq.toml
+BENCH --corner C`, one at a time on an otherwise idle machine, 10:20 to 11:15 UTC on
+2026-12-25; the same command varied from 40 to 59 s from run to run, the first of a
+series the slowest, so single timings carry about 30 %):
+- Where the wake bench's time goes (slow_cold, scratch copies of its deck with
+  `rusage all`): 3391 Newton iterations for the reference operating point, then 17155
+  transient iterations over 5766 accepted and 798 rejected time points; 70 % of the
+  time is device evaluation. The time points sit at the wake itself (1 to 3.5 us: PD's
+  release, the start-up, BIAS_OK, the boosters, CLAMP, down to 0.4 ns a step); from
+  3.5 us on the 10 ns maximum step sets them. The sequencer's XSPICE devices and the
+  10 MHz clock cost nothing measurable: the deck without them took as many time
+  points (5756).
+- chgtol: the deck's 1e-17 (ngspice's default is 1e-14) drove the step at the wake.
+  With the default the figures move by at most 0.3 ns (settle_us 3.2671 against
+  3.2668 us, BIAS_OK, CLAMP and READY within 0.3 ns) and the transient takes about
+  half the iterations (15155 against 8961 over a 21 us run; 1e-15: 11534, the figures
+  unchanged; over the bench's 31 us run 17155 against 10961, with 3907 accepted and
+  392 rejected time points). The wake deck now uses the default; thd keeps its 1e-17
+  (its time is under the goal).
+- Tried and not kept: a 21 us run (the architecture's Measuring asks for runs of 30 us
+  or more); gear integration (21234 iterations); `bypass=1` for the whole deck (the
+  reference operating point came out at -7.1 mV, the macro half off) or for the
+  transient only (11 % faster, settle_us 0.8 ns off); gminsteps 5, 10 or 20 for the
+  reference (spice3 gmin stepping, which fails there and lands the macro off).
+- The wake bench after the change (31 us run, default chgtol): 59 and 45 s at
+  slow_cold, 56 s at tt, 51 s slow_hot, 66 and 56 s fast_cold, 55 s fast_hot. With a
+  21 us run (tried, not kept): 45 s at tt, 47 s slow_hot, 44 s fast_cold, 37 s
+  fast_hot; the last 10 us of the 31 us run add about 2000 of its 10961 transient
+  iterations at slow_cold, all at the 10 ns maximum step.
+- The other benches at slow_cold, their slowest operating point: ac 136 s, thd 49 s,
+  supply 55 s, bias 25 s, cell 6 s, analytic 28 s, cfstab 48 s, op 20 s. ac runs 51
+  simulations there (the corner and the 50 mismatch samples of lp_q_mismatch and the
+  offset rows) on 8 cores, each with two operating points by gmin stepping (the op
+  before the AC analysis and the AC analysis's own). ac now takes its figures from the
+  AC analysis's operating point (`.options keepopinfo`, plot op1): 14 s to 9 s a run,
+  the same figures to the last digit; the bench 136 to 78 s at slow_cold and 98 to
+  63 s at tt. thd and supply read their operating-point checks from the transient's
+  first point, which is the same operating point: thd 49 to 38 s, supply 55 to 40 s
+  at slow_cold, the same figures to the last digit. cfstab's six AC analyses each
+  solve the operating point again (ngspice has no way to reuse it); it stays at 48 s.
+- Why every operating point needs gmin stepping (the lone cell, the bias alone and
+  the macro alike): in the macro at tt dynamic gmin stepping stalls at 3.04e-8 S and
+  fails, then true gmin stepping converges (ngdebug). With 1/3.2e7 S from every node
+  to ground (rshunt) the macro solves with the bias core nearly off (0.8 mV across R_B
+  against 65 mV), the start-up's SU high (0.66 V) yet not reaching the on state, BIAS_OK
+  low and CLAMP high; with 1/3.4e7 S it solves with the core on. The self-biased core's
+  near-zero state and its on state meet in a fold there, which dynamic gmin stepping
+  does not pass. Nodesets on the bias lines (NG, PG, VCN, VCP) and the logic nodes
+  (BIAS_OK, CMP, CMPB, SU, CLAMP, PDI, PDB) did not change it. Not mended
+  (op_convergence).
+- Result: one bench at one corner is under 60 s for every bench but two. The wake
+  bench takes 45 to 66 s (tt 56 s, slow_hot 51 s, fast_hot 55 s, slow_cold 59 and
+  45 s, fast_cold 66 and 56 s); its three attempts: xtrtol and noopiter (the corners
+  round, 3.5 min to 62 s at slow_cold), chgtol at its default (kept), and a shorter
+  run, gear and bypass (not kept). The ac bench with its 50 mismatch samples takes
+  63 s at tt and 78 s at slow_cold (one of its simulations 9 s; the bench with
+  `--samples 0` 20 s at slow_cold); its three attempts: one operating point a run
+  (kept), the operating point's options (noopiter at slow_cold; gminsteps 0, rshunt
+  1e12 or 1e9, gmin 1e-10, itl1 300 or 1000 at tt: none faster; gminfactor 2 or 3 cut
+  the operating point's Newton iterations by 10 to 16 %, 2171 against 2574 at tt and
+  2740 against 3254 at slow_cold, too little to bring the bench under 60 s, not
+  kept), nodesets (no change). Both listed (bench_time).
