@@ -45,7 +45,10 @@ not met or not built).
 ## Results
 
 Every figure below is from the sign-off run inside `.ci/run` on a clean clone, on
-2026-12-25 (09:59 to 10:07 UTC, 8 cores, 7 min 11 s; the run before it, 09:46 to 09:54, before the wake deck's noopiter, gave the same table). The filter core is the drawn one:
+2026-12-25 (11:13 to 11:19 UTC, 8 cores, 6 min 32 s, after the benches went to one
+operating point a run and the wake bench to ngspice's default chgtol; wake_settle and
+ready_after_settle moved by at most 1.4 ns from the run before, every other figure is
+the same). The filter core is the drawn one:
 its capacitance-only extraction is simulated in every bench of the macro (DRC, LVS,
 extraction and the planted layout fault pass in signoff/roubiq_core.toml, which ends
 `SIGNOFF PASS`; core area 210,480 um^2, reported only). The bias, the output stage and
@@ -69,8 +72,8 @@ statistic, over the 50 samples. Stretch rows gate nothing.
 | lp_thd_stretch | at most -46 dBc | -59.17 | -52.69 | -59.07 | -54.19 | -58.13 | met on the schematic (stretch) |
 | i_active | at most 500 uA | 428.855 |  |  |  |  | met on the schematic |
 | i_pd | at most 1 uA | 0.00693534 |  |  |  |  | met on the schematic |
-| wake_settle | at most 10 us | 2.5466 | 3.2668 | 2.4155 | 3.7805 | 1.8398 | met on the schematic |
-| ready_after_settle | at least 0 us | 7.5818 | 6.8616 | 7.7129 | 6.3479 | 8.2887 | met on the schematic |
+| wake_settle | at most 10 us | 2.5473 | 3.2671 | 2.4157 | 3.7807 | 1.8412 | met on the schematic |
+| ready_after_settle | at least 0 us | 7.5812 | 6.8613 | 7.7128 | 6.3477 | 8.2873 | met on the schematic |
 | bias_startup | at most 10 us | 1.2252 / 1.1139 / 0.0 | 1.202 / 1.0188 / 0.0 | 1.376 / 1.3231 / 0.0 | 1.7814 / 1.5227 / 0.0 | 0.6685 / 0.7795 / 0.0 | met on the schematic |
 | cf_stability | at least 45 deg | 63.309 | 68.339 | 62.849 | 64.27 | 63.533 | met on the schematic |
 | analytic_f0 | at most 5 % | 4.4454 | 4.0242 | 4.2342 | 4.5028 | 2.9075 | met on the schematic |

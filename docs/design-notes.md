@@ -944,3 +944,7 @@ series the slowest, so single timings carry about 30 %):
   the operating point's Newton iterations by 10 to 16 %, 2171 against 2574 at tt and
   2740 against 3254 at slow_cold, too little to bring the bench under 60 s, not
   kept), nodesets (no change). Both listed (bench_time).
+- The whole of `.ci/run` on a clean clone after these changes (empty HOME, CI=true,
+  11:13 to 11:19 UTC): 6 min 32 s, both configurations with their faults; every
+  figure as before but wake_settle and ready_after_settle, which moved by at most
+  1.4 ns (fast_cold, 1.8398 to 1.8412 us).
