@@ -20,7 +20,7 @@ loads.
 | R5 | tail headroom and linearity at slow_cold | linearity from degeneration, long weak-inversion tails | op bench (benches/op.py), project row op_headroom at slow_cold and slow_hot: 99.8 and 91.6 mV in the sign-off run, with every finger of a drawn device judged (89.0 mV before RCN went to L=308, design notes, The core drawn, item 13; 67.6 mV at slow_hot before MLD and MNIK went to 2.5/0.5, design notes, op bench: every finger judged) | handled at the two budget corners; fast_hot and one crossing still show devices out of saturation (pending crossing_ff_hot_lowv) |
 | R6 | switch controls without consumers; X1's clamp would load VIN | PD, PDB, CLAMP, CLAMPB in every leaf, driven by pd_logic; X1's CLAMP tied off | make netlist refuses a leaf pin on no named net; op bench row floating_gates 0 at tt; i_pd 0.0069 uA at tt and wake met at every corner in the sign-off run | handled |
 | R7 | the bias could stay off or its start-up never let go | static current-mode start-up, BIAS_OK comparator with hysteresis | bias bench: PD release, 1 us and 100 us ramps at all five corners (worst 1.78 us, slow_hot, sign-off run); startup_final_pa about 3 pA once on at tt (signoff sim bias), far under 0.1 % of 6.875 uA | handled; the planted fault no_startup is caught by signoff's faults check (sign-off run) |
-| R8 | self-referenced figures pass a dead macro | references from operating points apart from the transient; a circuit that never settles prints the time to the end of the run, which fails; last exit; runs of 30 us or more | wake, supply and bias benches; fault pd_held_inside caught by signoff's faults check (sign-off run) | handled |
+| R8 | self-referenced figures pass a dead macro | references from operating points apart from the transient; a circuit that never settles prints the time to the end of the run, which fails; last exit; runs of 30 us or more | wake, supply and bias benches (supply's reference is the transient's initial operating point, the DC solution with PD low, read at its first point); fault pd_held_inside caught by signoff's faults check (sign-off run) | handled |
 | R9 | a 0.4 mV band is below default resolution | reltol 1e-5, vntol 1e-8, maxstep 10 ns; v(LPOUT) - v(REF) | design notes, Benches: settle_us 2.5978 us at reltol 1e-5 and at 1e-6 (signoff sim wake, tt, and a scratch copy, first ZC-CFTA) | handled |
 | R10 | clamps opened before the bias existed | CLAMP = PD or not(BIAS_OK delayed 0.5 us) in pd_logic; the output stage follows CLAMP | wake prints bias_ok_us and clamp_us at every corner (sign-off run; at tt 1.01 and 1.49 us) | handled with the first-cut bias; the stacked mismatch bias let BIAS_OK rise early and is not merged (pending bias_mismatch) |
 | R11 | Gm that moves with VDD widens both f0 squares | cascoded bias; pair bodies tied to their sources; in the mismatch cells, p mirrors at L=0.25 and light degeneration so the pair keeps its Vds at 1.62 V | cell bench, project row gm_vdd: 0.1118 % at tt in the sign-off run | handled at tt; 0.34 % at fast_cold and -0.27 % at slow_hot (second round of the cells), not a row |
