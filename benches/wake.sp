@@ -26,7 +26,7 @@ ROUBIQ wake: PD release with a 40 mV DC input, bias start-up included, READY fro
 * stepping, since the plain Newton start fails there anyway (same reference, 11 s in
 * place of 24 s at slow_cold). chgtol is ngspice's default, 1e-14: the 1e-17 set before
 * cost 17155 transient iterations at slow_cold against 10961, for figures 0.3 ns apart
-* (design notes, Sign-off time).
+* there and at most 1.4 ns apart over the five corners (design notes, Sign-off time).
 .options rshunt=1e12 noopiter reltol=1e-5 vntol=1e-8 abstol=1e-12
 Vdd VDD 0 {vdd}
 Vpd PD 0 DC 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)

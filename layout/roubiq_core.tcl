@@ -10,8 +10,8 @@
 # stripe, gate bar, tap or terminal; a track ends at its last pin. A net used in more
 # than one row runs on a vertical metal-4 spine: a cell's own (inner) net beside its
 # pins, a port or probed net to the right of all rows, where spines whose heights do
-# not overlap share a column, and the follower inputs F1..F3 left of all rows. The MIM array lies at the bottom, then X3, X2, X1 and
-# the input resistor R.
+# not overlap share a column, and the follower inputs F1..F3 left of all rows. The MIM
+# array lies at the bottom, then X3, X2, X1 and the input resistor R.
 #
 # Matching (architecture, "Mismatch" and "Layout of the core"):
 # - The undegenerated mirrors (the tail and bias sinks on IBIAS, the VBP sources) are

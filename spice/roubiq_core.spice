@@ -37,7 +37,8 @@ XR VIN Z1 VSS sky130_fd_pr__res_high_po W=1 L=64 mult=1 m=1
 * and 2.0 %). With the follower inputs' spines left of the rows and CC 2.5 um (design
 * notes, zc_cfta: F at 10 MHz) 29.4 um gave 0.7188 and 1.2936 MHz; 29.56 um, with MLD
 * and MNIK 2.5/0.5 too, 0.7107 MHz at slow_hot, 0.9392 MHz at tt and 1.2796 MHz at
-* fast_cold (margins 1.5 and 1.6 %; ac in the final clean-clone sign-off run).
+* fast_cold (margins 1.5 and 1.6 %; ac in the clean-clone sign-off runs of 2026-12-25,
+* 09:59 and 11:13 UTC).
 * The units are below the architecture's 30 um: the drawn core's own capacitance sets
 * the size (design notes, The core drawn, item 14).
 XC2A Z3 VSS sky130_fd_pr__cap_mim_m3_1 W=29.56 L=29.56 MF=1 m=1

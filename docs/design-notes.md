@@ -912,7 +912,9 @@ series the slowest, so single timings carry about 30 %):
   fast_hot; the last 10 us of the 31 us run add about 2000 of its 10961 transient
   iterations at slow_cold, all at the 10 ns maximum step.
 - The other benches at slow_cold, their slowest operating point: ac 136 s, thd 49 s,
-  supply 55 s, bias 25 s, cell 6 s, analytic 28 s, cfstab 48 s, op 20 s. ac runs 51
+  supply 55 s, bias 25 s, cell 6 s, analytic 28 s, cfstab 48 s, op 20 s (that ac run,
+  10:44 UTC, also gave the output stage's class-A margin at slow_cold over its 50
+  samples: least -0.61 uA, 21 of 50 under 0; pending out_class_a_slow_cold). ac runs 51
   simulations there (the corner and the 50 mismatch samples of lp_q_mismatch and the
   offset rows) on 8 cores, each with two operating points by gmin stepping (the op
   before the AC analysis and the AC analysis's own). ac now takes its figures from the
