@@ -1,0 +1,386 @@
+"""Makes the datasheet's plots (docs/img/*.png) and its results table (the part of
+docs/datasheet.md between the 'results table' markers) from the outputs of one sign-off
+run of signoff/roubiq.toml, and the model's records (make records). It simulates
+nothing and judges nothing: every figure comes from the run's own files, and a file or
+figure that is missing ends the script with an error.
+
+    usage: python3 docs/datasheet.py RUN_FOLDER RECORDS_FOLDER "RUN NAME"
+    e.g.   python3 docs/datasheet.py build/signoff/roubiq build/records \\
+               "the sign-off run of .ci/run on a clean clone, 2026-12-25 16:00 UTC"
+
+RUN_FOLDER is the folder that `signoff run signoff/roubiq.toml` leaves (its spec/
+holds values.csv, table.md and one folder a bench, corner and sample); RUN NAME is
+written into the captions and above the table, so that each figure names its run.
+"""
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from roubiq_meas import read_raw  # noqa: E402
+
+CORNERS = ["tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold"]
+COLOURS = {"tt": "k", "slow_cold": "tab:blue", "fast_hot": "tab:red",
+           "slow_hot": "tab:orange", "fast_cold": "tab:cyan"}
+IMG = ROOT / "docs/img"
+SHEET = ROOT / "docs/datasheet.md"
+BEGIN, END = "<!-- results table: begin -->", "<!-- results table: end -->"
+DPI = 110
+
+
+def die(msg):
+    sys.exit(f"datasheet: {msg}")
+
+
+def need(path):
+    path = Path(path)
+    if not path.exists():
+        die(f"{path} is missing")
+    return path
+
+
+def figures(log):
+    """name = number lines of a bench's log or post log."""
+    return {k: float(v) for k, v in re.findall(
+        r"^(\w+) = ([-+0-9.eE]+|inf|nan)\s*$", need(log).read_text(), re.M)}
+
+
+def save(fig, name, made_by):
+    IMG.mkdir(parents=True, exist_ok=True)
+    fig.tight_layout()
+    fig.savefig(IMG / name, dpi=DPI, metadata={"Software": made_by})
+    plt.close(fig)
+
+
+# --- plots -----------------------------------------------------------------------
+
+def lp_response(spec, made_by):
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    for c in CORNERS:
+        p = read_raw(need(spec / "ac" / c / "ac.raw"))[-1]
+        f, h = p.scale.real, p["hlp"]
+        a1.semilogx(f, 20 * np.log10(np.abs(h)), color=COLOURS[c], label=c, lw=1)
+        a2.semilogx(f, np.degrees(np.unwrap(np.angle(h))), color=COLOURS[c], lw=1)
+    a1.set_ylim(-80, 5)
+    a1.set_ylabel("|LPOUT / VIN| (dB)")
+    a1.axhline(-3, color="0.7", lw=0.5)
+    a1.legend(fontsize=8)
+    a1.grid(True, which="both", lw=0.3)
+    a2.set_ylabel("phase (deg)")
+    a2.set_xlabel("frequency (Hz)")
+    a2.grid(True, which="both", lw=0.3)
+    save(fig, "lp_response.png", made_by)
+
+
+def five_outputs(spec, made_by):
+    p = read_raw(need(spec / "analytic/tt/core/analytic.raw"))[-1]
+    f = p.scale.real
+    gm1 = abs(p["bs"][0])          # BS = HP + LP: at 1 kHz its magnitude is Gm1
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(9, 3.6))
+    a1.semilogx(f, 20 * np.log10(np.abs(p["lp"])), "k", lw=1)
+    a1.set_ylim(-80, 5)
+    a1.set_title("LP at LPOUT (V/V)", fontsize=9)
+    a1.set_ylabel("dB")
+    a1.set_xlabel("frequency (Hz)")
+    a1.grid(True, which="both", lw=0.3)
+    for name, col in (("hp", "tab:red"), ("bp", "tab:green"), ("bs", "tab:purple"),
+                      ("ap", "tab:orange")):
+        a2.semilogx(f, 20 * np.log10(np.abs(p[name]) / gm1), color=col,
+                    label=name.upper(), lw=1)
+    a2.set_ylim(-60, 10)
+    a2.set_title("current outputs over Gm1 (the BS output at 1 kHz)", fontsize=9)
+    a2.set_xlabel("frequency (Hz)")
+    a2.legend(fontsize=8)
+    a2.grid(True, which="both", lw=0.3)
+    save(fig, "outputs_tt.png", made_by)
+
+
+def mismatch(spec, made_by):
+    runs = sorted((spec / "ac").glob("tt_sample_*"),
+                  key=lambda d: int(d.name.rsplit("_", 1)[1]))
+    if not runs:
+        die(f"no mismatch samples under {spec / 'ac'}")
+    f0, q, off = [], [], []
+    for d in runs:
+        post, run = figures(d / "post.log"), figures(d / "run.log")
+        try:
+            f0.append(post["lp_f0_mhz"])
+            q.append(post["lp_q"])
+            off.append(run["lpout_off_mv"])
+        except KeyError as e:
+            die(f"{d} has no {e.args[0]}")
+    fig, ax = plt.subplots(1, 3, figsize=(9.6, 3.0))
+    for a, data, lab, lim in ((ax[0], f0, "LP f0 (MHz)", (0.70, 1.30)),
+                              (ax[1], q, "LP Q", (0.60, 0.81)),
+                              (ax[2], off, "LPOUT offset (mV)", None)):
+        a.hist(data, bins=12, color="0.5", edgecolor="k", lw=0.5)
+        a.set_xlabel(lab)
+        if lim:
+            for x in lim:
+                a.axvline(x, color="tab:red", lw=1)
+        a.set_title(f"mean {np.mean(data):.4g}, sigma {np.std(data, ddof=1):.3g}",
+                    fontsize=8)
+    ax[0].set_ylabel(f"samples (of {len(runs)})")
+    save(fig, "mismatch_tt.png", made_by)
+    return len(runs), (min(f0), max(f0)), (min(q), max(q)), (min(off), max(off)), \
+        float(np.std(off, ddof=1))
+
+
+def spectrum_tt(spec, made_by):
+    """The thd bench's record as thd_post.py reads it: its first 2048 samples, four
+    whole periods of 100 kHz, so that each bin is 25 kHz and the harmonics fall on
+    bins 8, 12, 16 ... (no window)."""
+    p = read_raw(need(spec / "thd/tt/thd.raw"))[-1]
+    t, v = p.scale.real, p["vout"].real
+    n, periods = 2048, 4
+    if v.size < n:
+        die(f"the thd record holds {v.size} samples, not {n}")
+    v = v[:n]
+    dt = t[1] - t[0]
+    mag = np.abs(np.fft.rfft(v - v.mean())) * 2 / n
+    f = np.arange(mag.size) / (n * dt)
+    db = 20 * np.log10(np.maximum(mag / mag[periods], 1e-12))
+    sel = slice(1, 10 * periods + 1)
+    fig, a = plt.subplots(figsize=(6.4, 3.2))
+    a.vlines(f[sel] / 1e3, -140, db[sel], color="0.6", lw=1)
+    h = np.arange(periods, 10 * periods + 1, periods)
+    a.plot(f[h] / 1e3, db[h], "ko", ms=4, label="fundamental and harmonics")
+    a.set_xlim(0, 1.05e3)
+    a.set_ylim(-140, 5)
+    a.set_xlabel("frequency (kHz); bins of 25 kHz")
+    a.set_ylabel("dBc")
+    a.legend(fontsize=8)
+    a.grid(True, lw=0.3)
+    save(fig, "spectrum_tt.png", made_by)
+
+
+def thd_amplitude(records, made_by):
+    rows = list(csv.DictReader(open(need(records / "thd_amplitude.csv"))))
+    if not rows:
+        die("thd_amplitude.csv holds no row")
+    try:
+        amp = [float(r["amplitude_mv"]) for r in rows]
+        thd = [float(r["thd_dbc"]) for r in rows]
+    except KeyError as e:
+        die(f"thd_amplitude.csv has no column {e.args[0]}")
+    fig, a = plt.subplots(figsize=(6.4, 3.2))
+    a.semilogx(amp, thd, "ko-", ms=3, lw=1)
+    a.axhline(-40, color="tab:red", lw=1, label="limit -40 dBc at 40 mV")
+    a.axhline(-46, color="tab:orange", lw=1, ls="--", label="stretch -46 dBc")
+    a.axvline(40, color="0.6", lw=0.5)
+    a.set_xlabel("input amplitude (mV peak, 100 kHz)")
+    a.set_ylabel("THD (dBc)")
+    a.legend(fontsize=8)
+    a.grid(True, which="both", lw=0.3)
+    save(fig, "thd_amplitude.png", made_by)
+
+
+def wake(spec, values, made_by):
+    settle = {c: float(v[0]) for (n, c), v in values.items()
+              if n == "wake_settle" and c in CORNERS}
+    if not settle:
+        die("values.csv has no wake_settle figure")
+    c = max(settle, key=settle.get)
+    p = read_raw(need(spec / "wake" / c / "wake.raw"))[-1]
+    t = p.scale.real * 1e6
+    post = figures(spec / "wake" / c / "post.log")
+    try:
+        t_rdy, t_cl = 1.0 + post["ready_us"], 1.0 + post["clamp_us"]
+    except KeyError as e:
+        die(f"the wake run at {c} printed no {e.args[0]}")
+    fig = plt.figure(figsize=(9.6, 4.6))
+    a1 = fig.add_subplot(2, 2, 1)
+    a2 = fig.add_subplot(2, 2, 3, sharex=a1)
+    a3 = fig.add_subplot(1, 2, 2)
+    for name, lab, off in (("v(pd)", "PD", 6), ("v(xdut.bias_ok)", "BIAS_OK", 4),
+                           ("v(xdut.clamp)", "CLAMP", 2), ("v(ready)", "READY", 0)):
+        y = p[name].real
+        a1.plot(t, y / max(np.max(y), 1e-9) + off, lw=1)
+        a1.text(31.3, off + 0.3, lab, fontsize=8)
+    a1.set_yticks([])
+    a1.set_xlim(0, 34)
+    vout = p["vout"].real * 1e3
+    a2.plot(t, vout, "k", lw=0.8)
+    a2.set_ylabel("LPOUT - REF (mV)")
+    a2.set_xlabel("time (us); PD falls at 1 us")
+    a2.grid(True, lw=0.3)
+    z = (t >= t_cl - 0.3) & (t <= t_cl + 2.5)
+    a3.plot(t[z], vout[z], "k", lw=0.8)
+    a3.axvline(t_cl, color="tab:green", lw=0.5)
+    a3.set_title("at CLAMP's fall (green)", fontsize=9)
+    a3.set_xlabel("time (us)")
+    a3.grid(True, lw=0.3)
+    save(fig, "wake.png", made_by)
+    before = (t >= 1.0) & (t <= t_rdy)
+    final = float(np.mean(vout[(t >= 21) & (t <= 31)]))
+    return (c, settle[c], post.get("clamp_us"), post["ready_us"], final,
+            (float(vout[before].min()), float(vout[before].max())))
+
+
+def noise(spec, made_by):
+    p = read_raw(need(spec / "noise/tt/macro/noise.raw"))[-1]
+    f = p.scale.real
+    vo, vi = p["onoise_spectrum"].real, p["inoise_spectrum"].real
+    m = (f >= 1e3 * 0.999) & (f <= 1e6 * 1.001)
+    cum = np.sqrt(np.concatenate([[0], np.cumsum(np.diff(f[m]) *
+                                                 (vo[m][1:] ** 2 + vo[m][:-1] ** 2) / 2)]))
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(9, 3.4))
+    a1.loglog(f, vo * 1e9, "k", lw=1, label="output (LPOUT - REF)")
+    a1.loglog(f, vi * 1e9, "tab:blue", lw=1, label="input-referred")
+    a1.set_ylim(1, 1e5)
+    a1.set_xlabel("frequency (Hz)")
+    a1.set_ylabel("nV/sqrt(Hz)")
+    a1.legend(fontsize=8)
+    a1.grid(True, which="both", lw=0.3)
+    a2.semilogx(f[m], cum * 1e6, "k", lw=1)
+    a2.set_xlabel("upper frequency (Hz), from 1 kHz")
+    a2.set_ylabel("output noise, rms (uV)")
+    a2.grid(True, which="both", lw=0.3)
+    save(fig, "noise_tt.png", made_by)
+
+
+# --- the results table -------------------------------------------------------------
+
+def source(bench):
+    if bench in ("ac", "thd", "supply", "wake", "analytic", "cfstab", "op", "noise"):
+        return "extracted core; bias, output stage, pd_logic from schematics"
+    if bench == "bias":
+        return "schematic (cgm_bias and pd_logic)"
+    if bench == "cell":
+        return "schematic (lone zc_cfta on cgm_bias)"
+    if bench == "model":
+        return "model against the extracted core"
+    if bench in ("seq", "seqreset"):
+        return "RTL"
+    if bench == "flow":
+        return "routed layout (OpenROAD)"
+    return "see its bench"
+
+
+def limit(r):
+    lo, hi = r.get("min"), r.get("max")
+    unit = f" {r['unit']}" if r.get("unit") else ""
+    if lo is not None and hi is not None:
+        return f"{lo:g} to {hi:g}{unit}"
+    return f"at least {lo:g}{unit}" if lo is not None else f"at most {hi:g}{unit}"
+
+
+def table(spec, values):
+    rows = []
+    for f in (ROOT / "signoff/roubiq.limits.toml", ROOT / "signoff/roubiq.toml"):
+        rows += [dict(r, locked=f.name.endswith("limits.toml"))
+                 for r in tomllib.loads(f.read_text()).get("spec", [])]
+    status = {}
+    lines = need(spec / "table.md").read_text().splitlines()
+    for line in lines[2:]:
+        cells = [c.strip() for c in line.strip("|").split(" | ")]
+        if len(cells) != 8:
+            die(f"cannot read a line of table.md: {line}")
+        status[cells[0].replace("\\|", "|")] = cells[7]
+    out = ["| row | what | limit | min | typ (tt) | max | over | from | status |",
+           "|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        name = r["name"]
+        got = [(w, float(v)) for (n, w), vs in values.items() if n == name for v in vs]
+        if r.get("statistic"):
+            nums = [v for _, v in got]
+            lo = hi = typ = f"{nums[0]:g}" if nums else ""
+            over = f"{r['statistic']} of {r['samples']} samples at tt"
+            lo = hi = ""
+        elif r.get("samples"):
+            nums = [v for _, v in got]
+            lo, hi = (f"{min(nums):g}", f"{max(nums):g}") if nums else ("", "")
+            typ = ""
+            over = f"{len(nums)} mismatch samples at tt"
+        else:
+            by = {w: v for w, v in got}
+            nums = [v for w, v in got]
+            typ = f"{by['tt']:g}" if "tt" in by else ""
+            lo, hi = (f"{min(nums):g}", f"{max(nums):g}") if nums else ("", "")
+            cs = [c for c in CORNERS if c in by]
+            over = ("five corners" if len(cs) == 5 else ", ".join(cs)) if cs else \
+                ", ".join(sorted({w for w, _ in got}))
+            if len(got) > len(cs) and cs:
+                over += f" ({len(got)} cases)"
+        bench = r["figure"].split(".")[0]
+        kind = "" if r["locked"] else " (project)"
+        st = status.get(r.get("about", ""), "not in the run's table")
+        what = r.get("about", "").replace("|", "/")
+        out.append(f"| {name}{kind} | {what} | {limit(r)} | {lo} | {typ} | {hi} | {over} "
+                   f"| {source(bench)} | {st} |")
+    return "\n".join(out)
+
+
+def main():
+    if len(sys.argv) != 4:
+        die(__doc__.split("\n\n")[1])
+    run, records, name = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
+    spec = need(run / "spec")
+    values = {}
+    with open(need(spec / "values.csv"), newline="") as fh:
+        for r in csv.DictReader(fh):
+            values.setdefault((r["row"], r["where"]), []).append(r["value"])
+    made_by = f"python3 docs/datasheet.py, from {name}"
+    lp_response(spec, made_by)
+    five_outputs(spec, made_by)
+    n, f0r, qr, offr, offs = mismatch(spec, made_by)
+    spectrum_tt(spec, made_by)
+    thd_amplitude(records, made_by)
+    wc, ws, wcl, wrdy, wfin, exc = wake(spec, values, made_by)
+    noise(spec, made_by)
+    text = need(SHEET).read_text()
+    if BEGIN not in text or END not in text:
+        die(f"{SHEET} has no results-table markers")
+    curves = [
+        ("lp_response.png", "LP response, LPOUT - REF over the input source (AC 1 behind "
+         "100 Ohm), at the five corners (bench ac)."),
+        ("outputs_tt.png", "The five outputs at tt (bench analytic): LP at LPOUT in V/V; "
+         "HP, BP (IBP1), BS and AP as currents out of their pins into REF, over Gm1."),
+        ("mismatch_tt.png", f"LP f0, Q and LPOUT's DC offset over the {n} mismatch "
+         "samples at tt (bench ac; red lines: the limits of lp_f0 and lp_q)."),
+        ("thd_amplitude.png", "THD of LPOUT against the input amplitude at 100 kHz: "
+         "the Verilog-A model at tt with the parameters of model/roubiq_params.csv "
+         "(make records), not the transistors; a transistor sweep is too long for CI. "
+         "Its third-order term comes from the OTA's DC transfer; the second harmonic "
+         "of the output stage is not in the model."),
+        ("spectrum_tt.png", "LPOUT spectrum for 40 mV peak at 100 kHz, transistors at tt "
+         "(bench thd: 4 periods, 2048 samples, no window)."),
+        ("wake.png", f"Wake-up at the slowest corner, {wc} (bench wake): PD, BIAS_OK, "
+         "CLAMP, READY (each scaled to its own swing) and LPOUT - REF, 40 mV DC input."),
+        ("noise_tt.png", "Output and input-referred noise density at tt, PD low, input "
+         "at REF behind 100 Ohm (bench noise, ngspice .noise), and the output's rms "
+         "from 1 kHz up to each frequency."),
+    ]
+    figs = "\n\n".join(f"![{c.split(':')[0].split(',')[0]}](img/{f})\n\n*{c} Run: "
+                        f"{name}.*" for f, c in curves)
+    block = (f"{BEGIN}\n<!-- made by python3 docs/datasheet.py from {name}; "
+             f"do not edit by hand -->\n\n## Results\n\nFrom {name}. min and max are "
+             f"over the five corners, or over the mismatch samples for a mismatch row; "
+             f"typ is tt. Status is as signoff printed it; \"on the schematic\" means "
+             f"that the bias, the output stage and pd_logic were simulated from their "
+             f"schematics with estimated wire loads, the core from its extraction. "
+             f"Rows marked (project) are the project's own, beyond the specification's "
+             f"locked rows; stretch rows gate nothing.\n\n{table(spec, values)}\n\n"
+             f"Mismatch at tt ({n} samples): LP f0 {f0r[0]:.4f} to {f0r[1]:.4f} MHz, "
+             f"Q {qr[0]:.4f} to {qr[1]:.4f}, LPOUT offset {offr[0]:.1f} to "
+             f"{offr[1]:.1f} mV (sigma {offs:.1f} mV). Wake at its slowest corner, "
+             f"{wc}: CLAMP falls {wcl:.2f} us after PD's release, LPOUT settles at "
+             f"{ws:.2f} us to {wfin:.2f} mV (the 40 mV input's step) and READY rises at "
+             f"{wrdy:.2f} us; between the release and READY, LPOUT stays between "
+             f"{exc[0]:.1f} and {exc[1]:.1f} mV from REF.\n\n## Curves\n\n{figs}\n"
+             f"{END}")
+    head, rest = text.split(BEGIN, 1)
+    SHEET.write_text(head + block + rest.split(END, 1)[1])
+
+
+if __name__ == "__main__":
+    main()

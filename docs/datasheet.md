@@ -1,0 +1,186 @@
+# ROUBIQ: 1 MHz anti-alias biquad for SKY130
+
+ROUBIQ is a continuous-time, power-gated second-order low-pass filter (f0 about
+0.94 MHz, Q 0.70 at typical) for the ADC front end of a SKY130 microcontroller. It is
+the mixed-mode Kerwin-Huelsman-Newcomb biquad of three Z-copy current follower
+transconductance amplifiers (ZC-CFTAs), one res_high_po resistor and two grounded MIM
+capacitors, with its own constant-gm bias, a gain-of-10 output stage that gives a 0 dB
+voltage output, and one power-down pin. It takes a voltage input and gives, at once,
+the low-pass output as a voltage (LPOUT) and the high-pass, two band-pass, band-stop and
+all-pass outputs as currents. It is untrimmed: every figure below is without trim. A
+SystemVerilog sequencer (wake_seq) for the microcontroller's logic raises READY 100
+cycles of a 10 MHz clock after power-down is released, after LPOUT has settled.
+
+Views: transistor netlists (xschem leaf cells, SPICE levels above them), the drawn and
+extracted filter core (Magic), a Verilog-A model of the LP path (model/roubiq.va), and
+wake_seq's RTL with its OpenROAD flow on sky130hd.
+
+## Block diagram
+
+```
+ PD ──► pd_logic ──PDI, PDB──► cgm_bias ──IB1..IB3──► roubiq_core ──ILP──► out_stage ──► LPOUT
+          ▲  │                    │  └──────IB4──────────────────────────────────► out_stage
+          │  └──CLAMP, CLAMPB──► roubiq_core (Z2, Z3 to REF) and out_stage (off)
+          └─────BIAS_OK───────────┘
+ VIN ──R──► roubiq_core: X1, X2, X3 (ZC-CFTA), C1, C2 ──► IHP, IBP1, IBP2, IBS, IAP
+ clk, por, PD ──► wake_seq (in the microcontroller's logic) ──► READY
+```
+
+Filter core: VIN drives Z1 through R; X1's OTA (Gm1) and X2's inverted LP output sum
+at X3's follower input F3 (the HP current), X3 integrates it on C2 (Z3) into BP, X2
+integrates BP on C1 (Z2) into LP. Q is set by Gm1*R, f0 by Gm2, Gm3, C1 and C2, and
+every Gm is set by the constant-gm bias as a multiple of 1/R_B, so f0 tracks one
+R_B*C product and Q a resistor ratio.
+
+## Pins
+
+| pin | direction | what it is |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground |
+| VIN | input | signal input, referred to REF; drives the core's R (about 21.2 kOhm) directly, so the source's resistance adds to R (100 Ohm assumed: Q 0.47 % lower than from an ideal source) |
+| REF | input | mid-rail reference, VDD/2, from a buffer (the benches use 10 Ohm with 100 pF to VSS); every output is referred to it |
+| PD | input | power-down, high = off; CMOS level of VDD |
+| LPOUT | output | low-pass voltage output, about 0 dB from VIN, across an internal res_high_po load R_L to REF; drives the ADC's 2 pF sample capacitor |
+| IHP | output | high-pass current, out of the pin into a node held at REF |
+| IBP1 | output | band-pass current (+BP), as IHP |
+| IBP2 | output | band-pass current (-BP), as IHP |
+| IBS | output | band-stop current, as IHP |
+| IAP | output | all-pass current, as IHP |
+
+Current outputs need a receiver that holds the pin at REF (the benches use 0 V sources
+at REF); each output's full-scale signal current is a few uA (Gm about 46.5 uA/V at tt
+times the input). An unused current output may be tied to REF.
+
+wake_seq (SystemVerilog, rtl/wake_seq.sv): inputs clk (10 MHz), por (power-on reset,
+high until VDD and clk are good), pd (the same PD as the macro's pin); output ready.
+READY rises 100 clock cycles after the two-flop synchroniser has seen both por and pd
+low (10.1 to 10.3 us after the later release) and falls at once when either is high.
+
+## Operating conditions
+
+| quantity | range | notes |
+|---|---|---|
+| VDD | 1.62 to 1.98 V | |
+| temperature | -40 to 125 C | |
+| process | SKY130 tt, ss, ff with res and cap at their corners | five corners, table below |
+| input | REF plus up to 40 mV peak for the THD limit | larger inputs compress (THD against amplitude below) |
+| LPOUT load | 2 pF to VSS | the output pole of R_L with it lies above 10 MHz |
+| REF source | VDD/2, 10 Ohm or less, 100 pF decoupling | |
+| VIN source | 100 Ohm | adds to R |
+
+The five corners, each a process, supply and temperature at once (the slow corners take
+res and cap high, the fast corners low):
+
+| corner | process | VDD | T | res, cap | why |
+|---|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | nominal | typical; current and mismatch rows |
+| slow_cold | ss | 1.62 V | -40 C | high | least headroom |
+| fast_hot | ff | 1.98 V | 125 C | low | most leakage, lowest thresholds |
+| slow_hot | ss | 1.62 V | 125 C | high | largest R*C: lowest f0 |
+| fast_cold | ff | 1.98 V | -40 C | low | smallest R*C: highest f0 |
+
+## Power-down and wake-up
+
+PD high: every bias branch is cut, Z2 and Z3 are clamped to REF, the output stage is
+off and LPOUT rests at REF through R_L. PD low: the bias's start-up kicks it from its
+zero state (also after a supply ramp with PD held low), BIAS_OK rises, CLAMP falls
+about 0.5 us later and releases the filter and the output stage, and the filter settles
+from its known zero state. The specification's limit is LPOUT within 1 % of its step
+10 us after the release at every corner, bias start-up included; READY rises after
+that. Use READY (or wait 10.3 us) before converting.
+
+<!-- results table: begin -->
+<!-- made by python3 docs/datasheet.py from a development composite of signoff sim runs (not a sign-off run); do not edit by hand -->
+
+## Results
+
+From a development composite of signoff sim runs (not a sign-off run). min and max are over the five corners, or over the mismatch samples for a mismatch row; typ is tt. Status is as signoff printed it; "on the schematic" means that the bias, the output stage and pd_logic were simulated from their schematics with estimated wire loads, the core from its extraction. Rows marked (project) are the project's own, beyond the specification's locked rows; stretch rows gate nothing.
+
+| row | what | limit | min | typ (tt) | max | over | from | status |
+|---|---|---|---|---|---|---|---|---|
+| lp_f0 | LP natural frequency fitted to the AC response at LPOUT, on the extracted core | 0.7 to 1.3 MHz | 0.93916 | 0.93916 | 0.93916 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| lp_f0_stretch | LP natural frequency, stretch window | 0.85 to 1.15 MHz | 0.93916 | 0.93916 | 0.93916 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic (stretch) |
+| lp_q | LP quality factor fitted to the AC response at LPOUT | 0.6 to 0.81 | 0.70341 | 0.70341 | 0.70341 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| lp_q_mismatch | LP quality factor over the mismatch run at typical; every sample holds | 0.6 to 0.81 | 0.68319 |  | 0.71731 | 6 mismatch samples at tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| lp_thd | LPOUT THD for a 100 kHz, 40 mV peak input, from a coherent FFT | at most -40 dBc | -59.17 | -59.17 | -59.17 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| lp_thd_stretch | LPOUT THD, stretch limit | at most -46 dBc | -59.17 | -59.17 | -59.17 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic (stretch) |
+| i_active | VDD current while filtering, averaged over a transient | at most 500 uA |  |  |  |  | extracted core; bias, output stage, pd_logic from schematics | not in the run's table |
+| i_pd | VDD current with PD high, averaged over a transient | at most 1 uA |  |  |  |  | extracted core; bias, output stage, pd_logic from schematics | not in the run's table |
+| wake_settle | PD release to LPOUT within 1 % of its step with a 40 mV DC input, bias start-up included | at most 10 us | 3.7807 |  | 3.7807 | slow_hot | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| ready_after_settle | time of READY's rise minus the settling time of wake_settle | at least 0 us | 6.3477 |  | 6.3477 | slow_hot | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| bias_startup | PD release (from the release) and supply ramp (from VDD reaching 1.62 V) to the bias current within 1 % of its final value; a bias that never settles prints the time to the end of the run, which fails | at most 10 us |  |  |  |  | schematic (cgm_bias and pd_logic) | not in the run's table |
+| cf_stability | least phase margin of the three current-follower loops, in the full circuit | at least 45 deg |  |  |  |  | extracted core; bias, output stage, pd_logic from schematics | not in the run's table |
+| analytic_f0 | largest /f0 error/ of the LP, BP, HP, BS and AP responses against equations (6a-c), gm and current gains from a lone ZC-CFTA bench | at most 5 % | 4.4454 | 4.4454 | 4.4454 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| analytic_q | largest /Q error/ of the LP, BP, HP, BS and AP responses against equations (6a-c), gm and current gains from a lone ZC-CFTA bench | at most 5 % | 3.0212 | 3.0212 | 3.0212 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| model_f0 | /f0 error/ of the Verilog-A model, with this corner's parameters, against the transistors | at most 5 % |  |  |  |  | model against the extracted core | not in the run's table |
+| lp_f0_tt (project) | LP f0 at typical, first cut | 0.7 to 1.3 MHz | 0.93916 | 0.93916 | 0.93916 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| seq_bench (project) | failed checks of wake_seq's own bench over 8 random power-up states | at most 0 |  |  |  |  | RTL | not in the run's table |
+| loop_excess (project) | excess phase at 0.96 MHz of one filter loop (two OTAs and two followers) from the lone ZC-CFTA bench; second review, case 2 | at most 0.02 rad |  |  |  |  | schematic (lone zc_cfta on cgm_bias) | not in the run's table |
+| gm_vdd (project) | change of the lone ZC-CFTA's Gm from VDD 1.62 V to 1.98 V (finding R11) | -0.2 to 0.2 % |  |  |  |  | schematic (lone zc_cfta on cgm_bias) | not in the run's table |
+| z1_offset (project) | sigma of Z1's DC offset from REF (X1's OTA input) over the mismatch run | at most 20 mV |  | 9.94694 |  | sigma of 50 samples at tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| z2_offset (project) | sigma of Z2's DC offset from REF (X2's OTA input) over the mismatch run | at most 20 mV |  | 9.88069 |  | sigma of 50 samples at tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| z3_offset (project) | sigma of Z3's DC offset from REF (X3's OTA input) over the mismatch run | at most 20 mV |  | 11.4359 |  | sigma of 50 samples at tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| out_class_a (project) | output stage: the lesser input-side current less the 40 mV input's signal current, every mismatch sample | at least 0 uA | 1.72383 |  | 2.73343 | 6 mismatch samples at tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| op_headroom (project) | least Vds - Vdsat of the macro's current sources, cascodes and amplifying devices at its operating point (findings R5) | at least 90 mV |  |  |  |  | extracted core; bias, output stage, pd_logic from schematics | not in the run's table |
+| floating_gates (project) | MOSFET gates of the macro that reach no drain, source, resistor or driven pin (finding R6) | at most 0 |  |  |  |  | extracted core; bias, output stage, pd_logic from schematics | not in the run's table |
+
+Mismatch at tt (6 samples): LP f0 0.9240 to 0.9675 MHz, Q 0.6832 to 0.7173, LPOUT offset -19.0 to 20.2 mV (sigma 15.1 mV). Wake at its slowest corner, slow_hot: CLAMP falls 2.38 us after PD's release, LPOUT settles at 3.78 us to 34.94 mV (the 40 mV input's step) and READY rises at 10.13 us; between the release and READY, LPOUT stays between -63.7 and 35.8 mV from REF.
+
+## Curves
+
+![LP response](img/lp_response.png)
+
+*LP response, LPOUT - REF over the input source (AC 1 behind 100 Ohm), at the five corners (bench ac). Run: a development composite of signoff sim runs (not a sign-off run).*
+
+![The five outputs at tt (bench analytic)](img/outputs_tt.png)
+
+*The five outputs at tt (bench analytic): LP at LPOUT in V/V; HP, BP (IBP1), BS and AP as currents out of their pins into REF, over Gm1. Run: a development composite of signoff sim runs (not a sign-off run).*
+
+![LP f0](img/mismatch_tt.png)
+
+*LP f0, Q and LPOUT's DC offset over the 6 mismatch samples at tt (bench ac; red lines: the limits of lp_f0 and lp_q). Run: a development composite of signoff sim runs (not a sign-off run).*
+
+![THD of LPOUT against the input amplitude at 100 kHz](img/thd_amplitude.png)
+
+*THD of LPOUT against the input amplitude at 100 kHz: the Verilog-A model at tt with the parameters of model/roubiq_params.csv (make records), not the transistors; a transistor sweep is too long for CI. Its third-order term comes from the OTA's DC transfer; the second harmonic of the output stage is not in the model. Run: a development composite of signoff sim runs (not a sign-off run).*
+
+![LPOUT spectrum for 40 mV peak at 100 kHz](img/spectrum_tt.png)
+
+*LPOUT spectrum for 40 mV peak at 100 kHz, transistors at tt (bench thd: 4 periods, 2048 samples, no window). Run: a development composite of signoff sim runs (not a sign-off run).*
+
+![Wake-up at the slowest corner](img/wake.png)
+
+*Wake-up at the slowest corner, slow_hot (bench wake): PD, BIAS_OK, CLAMP, READY (each scaled to its own swing) and LPOUT - REF, 40 mV DC input. Run: a development composite of signoff sim runs (not a sign-off run).*
+
+![Output and input-referred noise density at tt](img/noise_tt.png)
+
+*Output and input-referred noise density at tt, PD low, input at REF behind 100 Ohm (bench noise, ngspice .noise), and the output's rms from 1 kHz up to each frequency. Run: a development composite of signoff sim runs (not a sign-off run).*
+<!-- results table: end -->
+
+## Layout
+
+![the drawn core](img/layout_core.png)
+
+*The drawn filter core (the three ZC-CFTAs, R, C1 and C2; 192 x 1097 um) from
+layout/roubiq_core.tcl, `make layout`, picture by `$PYTHON_EXE docs/layout_png.py`
+(make datasheet). The MIM array of C1 and C2 with its ring of dummies is at the
+bottom; each cell's rows above it.*
+
+## Schematics
+
+The leaf cells are xschem schematics in cells/.
+
+## The model
+
+model/roubiq.va is a Verilog-A model of the LP path (ports vin, ref, pd, lpout) with
+f0, Q, gain and a third-order coefficient a3 as parameters, compiled with OpenVAF
+(`make model`). Its parameters come from block benches at each corner, never from a fit
+to the macro: f0 and Q from the lone ZC-CFTA's Gm and alpha with the core's R, C1 and C2
+(the paper's equations (6a, 6b)), the gain from the output stage's own bench, a3 from
+the OTA's DC transfer. The table of the five corners is model/roubiq_params.csv.
+
+## What is not met or not built
+
+Every unmet figure of the project is listed in signoff/pending of the sources, with its
+figure and reason.
