@@ -12,13 +12,14 @@ class SpiceError(RuntimeError):
     """An ngspice run that failed."""
 
 
-def run_deck(text: str, folder, name: str = "run.sp") -> str:
+def run_deck(text: str, folder, name: str = "run.sp", init=()) -> str:
     """Run the deck `text` as folder/name; return ngspice's standard output. Its whole
-    output is kept in folder/<name without .sp>.log."""
+    output is kept in folder/<name without .sp>.log. `init`: more .spiceinit lines
+    (such as osdi FILE for a compiled Verilog-A model)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", *init]) + "\n")
     r = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True,
                        text=True)
     log = folder / (Path(name).stem + ".log")
