@@ -65,9 +65,13 @@ def save(fig, name, made_by):
 
 def lp_response(spec, made_by):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    stop = {}
     for c in CORNERS:
         p = read_raw(need(spec / "ac" / c / "ac.raw"))[-1]
         f, h = p.scale.real, p["hlp"]
+        db = 20 * np.log10(np.abs(h))
+        stop[c] = {fx: float(np.interp(np.log(fx), np.log(f), db) - db[0])
+                   for fx in (2e6, 5e6, 10e6, 20e6, 50e6)}
         a1.semilogx(f, 20 * np.log10(np.abs(h)), color=COLOURS[c], label=c, lw=1)
         a2.semilogx(f, np.degrees(np.unwrap(np.angle(h))), color=COLOURS[c], lw=1)
     a1.set_ylim(-80, 5)
@@ -79,6 +83,7 @@ def lp_response(spec, made_by):
     a2.set_xlabel("frequency (Hz)")
     a2.grid(True, which="both", lw=0.3)
     save(fig, "lp_response.png", made_by)
+    return stop
 
 
 def five_outputs(spec, made_by):
@@ -330,7 +335,10 @@ def main():
         for r in csv.DictReader(fh):
             values.setdefault((r["row"], r["where"]), []).append(r["value"])
     made_by = f"python3 docs/datasheet.py, from {name}"
-    lp_response(spec, made_by)
+    stop = lp_response(spec, made_by)
+    att = ", ".join(f"{v:.1f} dB at {fx / 1e6:g} MHz" for fx, v in stop["tt"].items())
+    worst = {fx: max(stop[c][fx] for c in CORNERS) for fx in stop["tt"]}
+    attw = ", ".join(f"{v:.1f} dB at {fx / 1e6:g} MHz" for fx, v in worst.items())
     five_outputs(spec, made_by)
     n, f0r, qr, offr, offs = mismatch(spec, made_by)
     spectrum_tt(spec, made_by)
@@ -376,7 +384,10 @@ def main():
              f"{wc}: CLAMP falls {wcl:.2f} us after PD's release, LPOUT settles at "
              f"{ws:.2f} us to {wfin:.2f} mV (the 40 mV input's step) and READY rises at "
              f"{wrdy:.2f} us; between the release and READY, LPOUT stays between "
-             f"{exc[0]:.1f} and {exc[1]:.1f} mV from REF.\n\n## Curves\n\n{figs}\n"
+             f"{exc[0]:.1f} and {exc[1]:.1f} mV from REF.\n\nLP stopband against its 1 kHz "
+             f"gain (bench ac): at tt {att}; the least attenuation of the five corners "
+             f"{attw}. Above about 10 MHz the response leaves the second-order slope "
+             f"(the cells' own poles and zeros).\n\n## Curves\n\n{figs}\n"
              f"{END}")
     head, rest = text.split(BEGIN, 1)
     SHEET.write_text(head + block + rest.split(END, 1)[1])
