@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+# Builds wake_seq's reset test with Icarus Verilog (every flop starts at x there) and
+# runs its ten power-up orders in one simulation. Prints each failed check and, last,
+# "reset_failures = N" and "reset_checks = N".
+# Usage: rtl/run_reset_tb.sh [OUTDIR]   (default build/rtl_reset); exits non-zero if the
+# test fails to build or finish, or prints no figures.
+set -euo pipefail
+here=$(cd "$(dirname "$0")" && pwd)
+out=${1:-build/rtl_reset}
+mkdir -p "$out"
+iverilog -g2012 -Wall -o "$out/wake_seq_reset_tb.vvp" -s wake_seq_reset_tb \
+    "$here/wake_seq.sv" "$here/wake_seq_reset_tb.sv" > "$out/build.log" 2>&1 \
+    || { cat "$out/build.log" >&2; exit 2; }
+vvp -n "$out/wake_seq_reset_tb.vvp" > "$out/run.log" 2>&1 \
+    || { cat "$out/run.log" >&2; echo "the reset test did not finish" >&2; exit 2; }
+f=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$out/run.log")
+c=$(sed -n 's/^checks = \([0-9][0-9]*\)$/\1/p' "$out/run.log")
+[ -n "$f" ] && [ -n "$c" ] || { cat "$out/run.log" >&2; echo "no failures/checks line" >&2; exit 2; }
+grep '^FAIL' "$out/run.log" || true
+echo "reset_failures = $f"
+echo "reset_checks = $c"
