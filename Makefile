@@ -4,6 +4,7 @@
 #   make signoff                 the whole check: signoff run of roubiq_core.toml and roubiq.toml
 #   make test                    pytest, then the sign-off run (its planted faults included)
 #   make layout                  the core's layout (Magic) into build/layout/
+#   make flow                    wake_seq through the OpenROAD flow into build/flow/
 #   make crossings               the crossing corners, once, outside CI
 SHELL := /bin/bash
 CELLS   := zc_cfta zc_cfta_x1 zc_cfta_x2 zc_cfta_x3 cgm_bias out_stage pd_logic
@@ -14,7 +15,7 @@ XSCHEM  := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
 .PRECIOUS: build/netlist/plain/%.spice
-.PHONY: netlist cosim seq-tb sim signoff test pytest clean layout crossings
+.PHONY: netlist cosim seq-tb reset-tb flow sim signoff test pytest clean layout crossings
 netlist: $(NETLISTS) cosim
 
 # The sequencer for d_cosim: Verilator through ngspice's vlnggen (it names the library
@@ -30,6 +31,15 @@ build/cosim/wake_seq_cosim.so: rtl/wake_seq_cosim.v rtl/wake_seq.sv
 # The sequencer's own bench from random power-up states.
 seq-tb:
 	rtl/run_tb.sh build/rtl_tb
+
+# The sequencer's reset test under Icarus (flops at x) over its power-up orders.
+reset-tb:
+	rtl/run_reset_tb.sh build/rtl_reset
+
+# The sequencer through OpenROAD-flow-scripts ($$FLOW_HOME, sky130hd) and OpenSTA at its
+# two Liberty corners; the sign-off run has it as the bench flow.
+flow:
+	flow/run.sh build/flow
 
 # xschem writes the plain netlist (build/netlist/plain/, for LVS); wireload.py adds the
 # estimated wire loads to the copy that the benches simulate (build/netlist/).
