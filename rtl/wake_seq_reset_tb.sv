@@ -9,9 +9,9 @@
 // Run by rtl/run_reset_tb.sh. Prints one line per failed check and, last,
 // "failures = N" and "checks = N".
 // Outside the test: a clock that starts only after por has fallen. por is high until
-// VDD and clk are good (architecture, the wake_seq line), and with no clock edge and
-// no edge of por or pd, Icarus's edge-triggered clear leaves the flops at x where the
-// silicon's level-sensitive clear has cleared them.
+// VDD and clk are good (wake_seq's port list), and with no clock edge and no edge of
+// por or pd, Icarus's edge-triggered clear leaves the flops at x where the silicon's
+// level-sensitive clear has cleared them.
 `timescale 1ns/1ps
 
 module wake_seq_reset_case #(

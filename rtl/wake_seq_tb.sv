@@ -36,8 +36,9 @@ module wake_seq_tb;
         check(!seen, what);
     endtask
 
-    // After a release at the current time, READY must rise between 100 and 103 clock
-    // periods later (10.0 to 10.3 us): the synchroniser's two cycles plus the count.
+    // After a release at the current time, READY must rise between 101 and 103 clock
+    // periods later (10.1 to 10.3 us, architecture, Power-down and wake-up): the edge
+    // that samples the release, the synchroniser's second cycle and the count of 100.
     task automatic expect_rise(input string what);
         realtime t0 = $realtime;
         realtime t1;
@@ -47,7 +48,7 @@ module wake_seq_tb;
             n++;
         end
         t1 = $realtime - t0;
-        check(ready === 1'b1 && t1 >= 100.0 * TCLK && t1 <= 103.0 * TCLK,
+        check(ready === 1'b1 && t1 >= 101.0 * TCLK && t1 <= 103.0 * TCLK,
               $sformatf("%s: READY rose %0.1f ns after release", what, t1));
     endtask
 
