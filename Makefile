@@ -77,8 +77,9 @@ signoff: netlist layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# pytest first; the sign-off run includes the sequencer's own bench (bench seq) and
-# the planted faults ([[fault]] in signoff/roubiq.toml).
+# pytest first; the sign-off run includes the sequencer's own bench, its reset test and
+# its flow (benches seq, reset, flow) and the planted faults ([[fault]] in
+# signoff/roubiq.toml).
 test: pytest signoff
 
 clean:

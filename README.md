@@ -8,9 +8,9 @@ after power-down is released.
 
 Every block is in transistors; the filter core (the three ZC-CFTAs, R, C1 and C2) is
 drawn in Magic and its extraction is what the macro's benches simulate. The macro is
-checked at five corners and over 50 mismatch samples. Not built yet: the Verilog-A
-model, the sequencer's OpenROAD flow and the datasheet (signoff/pending lists what is
-not met or not built).
+checked at five corners and over 50 mismatch samples. The sequencer has its own bench,
+a reset test under Icarus and an OpenROAD flow. Not built yet: the Verilog-A model and
+the datasheet (signoff/pending lists what is not met or not built).
 
 ## Block diagram
 
@@ -33,7 +33,10 @@ not met or not built).
   its LVS compares against.
 - `wireload.py` adds the estimated wire loads (0.8 fF a device terminal) to the leaf
   netlists at `make netlist`; the drawn core is simulated from its extraction instead.
-- `rtl/` wake_seq.sv, its d_cosim wrapper and its own bench.
+- `rtl/` wake_seq.sv, its d_cosim wrapper, its own bench (Verilator) and its reset test
+  (Icarus Verilog, every flop at x).
+- `flow/` wake_seq through OpenROAD-flow-scripts (sky130hd): config.mk, the SDC and
+  run.sh, which runs the flow into build/flow/ and prints DRC, slack and cells.
 - `benches/` ngspice decks and their post scripts, one per row of the check, and the
   command benches (analytic, cfstab, op).
 - `roubiq_meas/` the measurement package: ngspice raw reader, biquad fit, THD.
@@ -93,6 +96,14 @@ statistic, over the 50 samples. Stretch rows gate nothing.
 The core's own row, core_iq (the three cells' current at tt, the architecture's 275 uA
 for them), reads 273.385 uA on the extraction (met), in the same run.
 
+wake_seq's reset test and flow came after that run, and so did seq_bench's window of
+10.1 to 10.3 us (it was 10.0). Their rows, each from `signoff sim signoff/roubiq.toml
+BENCH` (no corners; 2026-12-25, 12:50 to 13:10 UTC): seq_bench 0 failures of 88 checks,
+seq_reset 0 of 50 (both at most 0); flow_drc 0 violations (at most 0); flow_setup_slow
+8.3054 ns, flow_hold_slow 0.6716 ns, flow_setup_fast 9.3802 ns, flow_hold_fast
+0.2166 ns (each at least 0; slow ss 100 C 1.60 V, fast ff -40 C 1.95 V, 10 MHz, 5 %
+derate); 46 cells, reported only.
+
 ## Commands
 
     make signoff     # the main job: signoff run of roubiq_core.toml, then roubiq.toml
@@ -101,6 +112,7 @@ for them), reads 273.385 uA on the extraction (met), in the same run.
     make netlist     # leaf netlists from the schematics into build/ (never committed)
     make layout      # the core's GDS from layout/roubiq_core.tcl into build/layout/
     make crossings   # the crossing corners, once, outside CI
+    make flow        # wake_seq through the OpenROAD flow into build/flow/
 
 `.ci/run` installs the Python packages, runs `make test`, prints signoff/pending and
 fails if a test fails or a sign-off verdict is FAIL or ERROR.
@@ -109,8 +121,11 @@ fails if a test fails or a sign-off verdict is FAIL or ERROR.
 
 - `signoff`, the project's sign-off tool: only a last line of `SIGNOFF PASS` is signed
   off. `SIGNOFF OPEN` means every failure is on the pending list; it is not a sign-off.
-- ngspice 45 with XSPICE's d_cosim and `vlnggen`, Verilator, xschem, Magic, netgen and
-  KLayout (signoff's DRC, LVS and extraction of the core), GNU make, patch.
+- ngspice 45 with XSPICE's d_cosim and `vlnggen`, Verilator, Icarus Verilog, xschem,
+  Magic, netgen and KLayout (signoff's DRC, LVS and extraction of the core), GNU make,
+  patch.
+- OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and OpenSTA (`sta`),
+  for wake_seq's flow.
 - The sky130A kit under `$PDK_ROOT`.
 - Python 3.11 with numpy, scipy and pytest at the versions in requirements.txt.
 

@@ -950,3 +950,46 @@ series the slowest, so single timings carry about 30 %):
   11:13 to 11:19 UTC): 6 min 32 s, both configurations with their faults; every
   figure as before but wake_settle and ready_after_settle, which moved by at most
   1.4 ns (fast_cold, 1.8398 to 1.8412 us).
+
+## wake_seq: logic checks and flow
+
+Runs named "signoff sim BENCH" here are `signoff sim signoff/roubiq.toml BENCH` (the
+benches seq, reset and flow have no corners); 2026-12-25, one bench at a time.
+
+- Own bench's window a period wide. With the count ended one cycle early (the patch
+  tests/faults/count_99.patch on a copy), READY rose 10.05 us after each release and
+  the own bench still read seq_failures = 0 (rtl/run_tb.sh on the copy). Cause: the
+  bench took 100 to 103 clock periods (10.0 to 10.3 us) where the architecture
+  (Power-down and wake-up) states 10.1 to 10.3 us. Fix: the window is 101 to 103
+  periods. Run: signoff sim seq, seq_failures = 0 of 88 checks, 10 s; on the patched
+  copy seq_failures = 32 (all four releases of every seed), which is the fault
+  count_99.
+- Reset test under Icarus (rtl/run_reset_tb.sh, flops at x, ten power-up orders): the
+  design passed as it was, reset_failures = 0 of 50 checks (signoff sim reset, 1.7 s).
+  Tried outside the test: a clock that starts only after por has fallen (first edge at
+  1612 ns, por low at 1013 ns), with por high from its declaration (no edge). READY
+  was x from the first edge and never rose: Icarus's `posedge clr` model never cleared
+  the flops, and `if (!sync[1])` with sync[1] at x leaves the count at x. Cause: the
+  simulator's edge-only clear; the silicon's clear is a level and has cleared the
+  flops while por was high, and por is high until VDD and clk are good (wake_seq's
+  port list). No change to wake_seq; the test leaves that order out and says why.
+  Mutants tried on a copy: READY ungated (9 failures, the fault ready_ungated), READY's
+  flop not cleared (12), a one-flop synchroniser (10), the count of 99 (10).
+- Flow, first run: the flow's own finish report (6_finish.rpt) had one setup
+  violation at the slow corner, -10.89 ns from por to READY. Cause: one set_max_delay
+  of 10 ns from por and pd to every endpoint, and OpenSTA subtracts READY's 20 ns
+  output delay on that path (required -10 ns). Fix: 10 ns to the flops' clears
+  (all_registers -async_pins), 30 ns to READY (the 10 ns plus the 20 ns outside).
+  Run: signoff sim flow, flow_setup_slow_ns = 8.3054.
+- Flow script: OpenSTA warned "object 'NULL' not found" on the check that every
+  loaded net is annotated: get_nets of an output on no net (clkload0/X, the tie cell's
+  HI) returns the null object. Fix: such a driver is skipped (it loads nothing).
+- Result (signoff sim flow, 68 s, NUM_CORES 2): flow_drc_violations = 0 (router 0,
+  KLayout 0), flow_setup_slow_ns = 8.3054, flow_hold_slow_ns = 0.6716,
+  flow_setup_fast_ns = 9.3802, flow_hold_fast_ns = 0.2166, flow_cells = 46. The
+  worst setup path is por to READY against its 30 ns bound (the register paths have
+  96 ns); the worst hold is sync[0] to sync[1]. Without the derate the fast hold
+  slack reads 0.2275 ns. The tie cell conb_1 is placed (the synchroniser's first flop
+  takes a constant 0); its npc.2 trap did not show in the KLayout count. The flow's
+  `make lvs` stops reading the platform's CDL at conb_1's `rI12 VGND LO short`
+  (pin count mismatch), as installed; it is left out.
