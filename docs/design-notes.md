@@ -984,9 +984,10 @@ benches seq, reset and flow have no corners); 2026-12-25, one bench at a time.
 - Flow script: OpenSTA warned "object 'NULL' not found" on the check that every
   loaded net is annotated: get_nets of an output on no net (clkload0/X, the tie cell's
   HI) returns the null object. Fix: such a driver is skipped (it loads nothing).
-- Result (signoff sim flow, 68 and 79 s in two runs, NUM_CORES 2): flow_drc_violations = 0 (router 0,
-  KLayout 0), flow_setup_slow_ns = 8.3054, flow_hold_slow_ns = 0.6716,
-  flow_setup_fast_ns = 9.3802, flow_hold_fast_ns = 0.2166, flow_cells = 46. The
+- Result (signoff sim flow, 68 and 79 s in two runs, NUM_CORES 2, the same figures):
+  flow_drc_violations = 0 (router 0, KLayout 0), flow_setup_slow_ns = 8.3054,
+  flow_hold_slow_ns = 0.6716, flow_setup_fast_ns = 9.3802, flow_hold_fast_ns = 0.2166,
+  flow_cells = 46. The
   worst setup path is por to READY against its 30 ns bound (the register paths have
   96 ns); the worst hold is sync[0] to sync[1]. Without the derate the fast hold
   slack reads 0.2275 ns. The tie cell conb_1 is placed (the synchroniser's first flop
