@@ -1,6 +1,7 @@
 """One ngspice batch run for the command benches: writes the deck and a .spiceinit
-(one thread) into its folder, runs it there, keeps its output beside it, and raises
-when ngspice fails or prints an error line, so that no figure comes from a failed run."""
+(one thread, unless told otherwise) into its folder, runs it there, keeps its output
+beside it, and raises when ngspice fails or prints an error line, so that no figure
+comes from a failed run."""
 from __future__ import annotations
 
 import re
@@ -12,13 +13,20 @@ class SpiceError(RuntimeError):
     """An ngspice run that failed."""
 
 
-def run_deck(text: str, folder, name: str = "run.sp") -> str:
+def run_deck(text: str, folder, name: str = "run.sp",
+             init: tuple | None = ("set num_threads=1",)) -> str:
     """Run the deck `text` as folder/name; return ngspice's standard output. Its whole
-    output is kept in folder/<name without .sp>.log."""
+    output is kept in folder/<name without .sp>.log. `init` is the .spiceinit written
+    beside it (ngspice reads the one in its folder first); with init=None none is
+    written, and ngspice reads the one of its environment ($SPICE_USERINIT_DIR: under
+    signoff, the configuration's [spice] init and osdi)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    if init is None:
+        (folder / ".spiceinit").unlink(missing_ok=True)
+    else:
+        (folder / ".spiceinit").write_text("".join(f"{ln}\n" for ln in init))
     r = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True,
                        text=True)
     log = folder / (Path(name).stem + ".log")
