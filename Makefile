@@ -4,6 +4,8 @@
 #   make signoff                 the whole check: signoff run of roubiq_core.toml and roubiq.toml
 #   make test                    pytest, then the sign-off run (its planted faults included)
 #   make layout                  the core's layout (Magic) into build/layout/
+#   make model                   the Verilog-A model (OpenVAF) into build/model/
+#   make records                 the model's long records (THD sweep, spectrum) into build/records/
 #   make crossings               the crossing corners, once, outside CI
 SHELL := /bin/bash
 CELLS   := zc_cfta zc_cfta_x1 zc_cfta_x2 zc_cfta_x3 cgm_bias out_stage pd_logic
@@ -14,7 +16,7 @@ XSCHEM  := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
 .PRECIOUS: build/netlist/plain/%.spice
-.PHONY: netlist cosim seq-tb sim signoff test pytest clean layout crossings
+.PHONY: netlist cosim seq-tb sim signoff test pytest clean layout crossings model records
 netlist: $(NETLISTS) cosim
 
 # The sequencer for d_cosim: Verilator through ngspice's vlnggen (it names the library
@@ -51,16 +53,28 @@ build/layout/roubiq_core.gds: layout/roubiq_core.tcl
 	$(MAGIC) layout/roubiq_core.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -f $@ || { tail -20 build/layout.log; echo "Magic wrote no $@" >&2; exit 1; }
 
+# The Verilog-A model of the LP path, compiled by OpenVAF; signoff/roubiq.toml loads it
+# into every ngspice run through [spice] osdi, so sim and signoff build it first.
+model: build/model/roubiq.osdi
+build/model/roubiq.osdi: model/roubiq.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	@test -f $@ || { cat build/model/openvaf.log; echo "OpenVAF wrote no $@" >&2; exit 1; }
+
+# Records too long for CI, made with the model at tt (model/roubiq_params.csv).
+records: model
+	$(PYTHON) model/records.py
+
 # Crossings, run once outside CI and recorded in docs/design-notes.md.
 crossings: netlist layout
 	signoff run signoff/crossings.toml --only spec --out build/signoff/crossings
 
-sim: netlist
+sim: netlist model
 	signoff sim signoff/roubiq.toml $(BENCH) --corner $(CORNER)
 
 # Both configurations, the drawn core (kind analog) and the macro (kind models); the
 # second runs even when the first fails, and either failing fails the target.
-signoff: netlist layout
+signoff: netlist layout model
 	@rc=0; signoff run signoff/roubiq_core.toml || rc=1; \
 	signoff run signoff/roubiq.toml || rc=1; exit $$rc
 
