@@ -24,9 +24,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from roubiq_meas import SpiceError, command_env, fit_biquad, fixture_text, read_raw, run_deck  # noqa: E402
-from roubiq_meas.blocks import (Passives, core_devices, equations, fixture_rsrc,  # noqa: E402
-                                run_cell)
+from roubiq_meas import (SpiceError, command_env, fit_biquad,  # noqa: E402
+                         fixture_text, read_raw, run_deck)
+from roubiq_meas.blocks import (Passives, core_devices, equations,  # noqa: E402
+                                fixture_rsrc, run_cell)
 
 
 def die(msg):

@@ -38,10 +38,11 @@ from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from roubiq_meas import (SpiceError, command_env, fit_biquad, fixture_text, read_raw,  # noqa: E402
-                         run_deck, thd_dbc)
-from roubiq_meas.blocks import (Passives, core_devices, deck_body, equations,  # noqa: E402
-                                fixture_rsrc, netlist_part, run_cell, run_passives)
+from roubiq_meas import (SpiceError, command_env, fit_biquad,  # noqa: E402
+                         fixture_text, read_raw, run_deck, thd_dbc)
+from roubiq_meas.blocks import (Passives, core_devices, deck_body,  # noqa: E402
+                                equations, fixture_rsrc, netlist_part, run_cell,
+                                run_passives)
 
 OTA_SPAN = 60e-3              # the DC sweep of Z about REF, each side (V)
 THD_F1, THD_PERIODS, THD_N = 100e3, 4, 2048   # as benches/model_ac.sp records it
@@ -190,7 +191,8 @@ def main():
         dt = THD_PERIODS / THD_F1 / THD_N
         ts = thd.scale.real
         if ts.size < THD_N or abs((ts[1] - ts[0]) - dt) > 1e-6 * dt:
-            raise SpiceError(f"the model's THD record is not {THD_N} samples of {dt:.4e} s")
+            raise SpiceError(f"the model's THD record is not {THD_N} samples "
+                             f"of {dt:.4e} s")
         y = y[:THD_N]
         model_thd = thd_dbc(y, 1.0 / dt, THD_F1)
         f_tr, h_tr = tr_job.result()

@@ -41,9 +41,9 @@ def main():
         rows.append([corner] + [f"{float(figs[p]) * k:.6g}" for _, p, k in COLUMNS])
         print(f"params: {corner}: " + ", ".join(
             f"{c}={v}" for (c, _, _), v in zip(COLUMNS, rows[-1][1:])))
-    lines = ["# written by python3 model/params.py (signoff sim signoff/roubiq.toml model "
-             "--corner C, for each corner): the Verilog-A model's parameters from block "
-             "benches, and the model bench's check against the transistors",
+    lines = ["# written by python3 model/params.py (signoff sim signoff/roubiq.toml "
+             "model --corner C, for each corner): the Verilog-A model's parameters "
+             "from block benches, and the model bench's check against the transistors",
              ",".join(["corner"] + [c for c, _, _ in COLUMNS])]
     lines += [",".join(r) for r in rows]
     (ROOT / "model/roubiq_params.csv").write_text("\n".join(lines) + "\n")

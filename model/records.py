@@ -102,7 +102,8 @@ def main():
         lev = 20 * np.log10(a / fund) if a > 0 else float("-inf")
         lines.append(f"{k * fs / y.size:.1f},{a:.6e},{lev:.2f}")
     (OUT / "model_lpout_spectrum.csv").write_text("\n".join(lines) + "\n")
-    print(f"records: {OUT / 'model_thd_vs_amplitude.csv'}, {OUT / 'model_lpout_spectrum.csv'}; "
+    print(f"records: {OUT / 'model_thd_vs_amplitude.csv'}, "
+          f"{OUT / 'model_lpout_spectrum.csv'}; "
           f"THD at 40 mV {thd_dbc(y, fs, F1):.2f} dBc")
 
 

@@ -101,8 +101,8 @@ class Passives:
         lone.append(f"Vres rn 0 DC 0 AC 1\nXres rn 0 0 sky130_fd_pr__res_high_po W={rw} "
                     f"L={rl} mult=1 m=1")
         self.lines = "\n".join(lone)
-        self.lets = "\n".join(["let rval = -i(vres)"]
-                              + [f"let c{i} = -i(vcap{i})" for i in range(len(self.sizes))])
+        caps_ = [f"let c{i} = -i(vcap{i})" for i in range(len(self.sizes))]
+        self.lets = "\n".join(["let rval = -i(vres)"] + caps_)
         self.names = " ".join(["rval"] + [f"c{i}" for i in range(len(self.sizes))])
 
     def values(self, plot, index: int = 0):

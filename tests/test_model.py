@@ -63,7 +63,8 @@ def test_ac_is_its_biquad(osdi, tmp_path):
 def test_large_input_compresses(osdi, tmp_path):
     """The input form vs*tanh(u/vs), a3 = -1/(3*vs^2): monotonic, compressing, with the
     small-signal slope gain and the third-order term a3."""
-    p = run(osdi, tmp_path, ".options reltol=1e-8 vntol=1e-12\nVpd PD 0 0\nVin VINS REF DC 0",
+    p = run(osdi, tmp_path,
+            ".options reltol=1e-8 vntol=1e-12\nVpd PD 0 0\nVin VINS REF DC 0",
             "dc vin -1 1 0.01\nlet y = v(lpout) - v(ref)\nwrite out.raw y")
     u, y = p.scale.real, p["y"].real
     assert np.all(np.diff(y) > 0)
