@@ -36,6 +36,8 @@ not met or not built).
 - `rtl/` wake_seq.sv, its d_cosim wrapper and its own bench.
 - `benches/` ngspice decks and their post scripts, one per row of the check, and the
   command benches (analytic, cfstab, op).
+- `model/` roubiq.va, the Verilog-A model of the LP path (`make model`), its parameters at
+  the five corners (roubiq_params.csv), their generator params.py and records.py.
 - `roubiq_meas/` the measurement package: ngspice raw reader, biquad fit, THD.
 - `signoff/` the sign-off configurations (roubiq.toml for the macro, roubiq_core.toml for
   the drawn core, crossings.toml run once outside CI), the locked limits and the pending

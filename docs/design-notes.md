@@ -950,3 +950,97 @@ series the slowest, so single timings carry about 30 %):
   11:13 to 11:19 UTC): 6 min 32 s, both configurations with their faults; every
   figure as before but wake_settle and ready_after_settle, which moved by at most
   1.4 ns (fast_cold, 1.8398 to 1.8412 us).
+
+## Verilog-A model
+
+model/roubiq.va models the LP path, VIN and REF to LPOUT, with the PD pin: OTA1's
+input nonlinearity vs*tanh(u/vs) (a3 = -1/(3*vs^2)), the biquad w0^2/(s^2 + s*w0/q +
+w0^2) as two integrator nodes, gain into LPOUT from an ideal source referred to REF,
+and a wake-up timer node (PD's release to the filter's start: t_on). The model bench
+(benches/model.py) takes f0 and q from the lone cell and the core's passives by (6a)
+and (6b) (roubiq_meas.blocks, shared with the analytic bench), gain from out_stage alone
+on its bias (rt, benches/model_out.sp) times the lone cell's Gm, a3 from a tanh fit of
+the lone cell's XP1 current over a +-60 mV DC sweep of Z (fit error 0.002 to 0.07 % of
+full scale over the corners), t_on from cgm_bias with pd_logic (benches/model_ton.sp).
+Figures: `python3 model/params.py` (signoff sim signoff/roubiq.toml model, each corner
+once, one at a time, 2026-12-25), which wrote model/roubiq_params.csv:
+
+| corner | f0 (MHz) | q | gain | a3 (1/V^2) | t_on (us) | tr f0 (MHz) | f0_err_pct | tr q | q_err_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.98285 | 0.7151 | 0.96817 | -1.2178 | 1.4746 | 0.93916 | 4.6521 | 0.70341 | 1.6623 |
+| slow_cold | 0.7913 | 0.72259 | 0.95962 | -2.3035 | 1.8738 | 0.75944 | 4.1946 | 0.71277 | 1.3777 |
+| fast_hot | 1.2266 | 0.7083 | 0.97339 | -0.59683 | 1.4166 | 1.1758 | 4.3248 | 0.68692 | 3.1123 |
+| slow_hot | 0.74423 | 0.70397 | 0.97594 | -0.61515 | 2.3656 | 0.71073 | 4.7123 | 0.69584 | 1.169 |
+| fast_cold | 1.3159 | 0.72017 | 0.97072 | -1.7774 | 0.8601 | 1.2795 | 2.8441 | 0.70293 | 2.4537 |
+
+model_f0 is met at every corner, with 0.29 % left at slow_hot. The whole of the error
+is (6a)'s: the model's fitted f0 is its parameter to the fifth digit, and the
+transistors' f0 lies 2.8 to 4.7 % below the equation because the cells' excess phase
+lowers it (the analytic bench's lp_f0_err_pct, -4.4454 % at tt, the same figure seen
+from the other side). The macro's DC gain (tr_gain, LPOUT over VIN at 1 kHz) lies 0.4 to
+0.7 % under the model's gain at every corner. The bench takes 17 to 19 s for one
+corner (`time signoff sim signoff/roubiq.toml model --corner slow_cold`: 16.9 s), the
+macro's AC run beside the block benches.
+
+Checks of the model apart from its row:
+- t_on against the macro: the wake bench at tt gives clamp_us 1.4859 us and BIAS_OK at
+  1.0063 us (signoff sim wake, tt); the block bench 1.4746 us and 0.998 us.
+- In a transient beside the sequencer (a scratch copy of the wake deck with the model
+  in place of the macro: d_cosim, the 10 MHz d_osc clock, ngspice's default
+  tolerances, 31 us at tt's parameters): 3186 accepted and 30 rejected time points,
+  0.05 s; the filter starts at 2.475 us (t_on after PD's release at 1 us), settles to
+  1 % of its 38.65 mV step 2.542 us after the release (the transistors' wake_settle
+  2.5473 us at tt), READY at 11.13 us.
+- model_thd_dbc at 100 kHz, 40 mV is -66.28 dBc at tt (-60.77 slow_cold, -72.46
+  fast_hot, -72.31 slow_hot, -62.98 fast_cold), 4.9 to 18.1 dB under the macro's lp_thd
+  of the clean-clone sign-off run of 2026-12-25, 11:13 UTC (-59.17 dBc at tt to -52.69
+  at slow_cold): the model holds OTA1's third order only, not the distortion of the
+  output stage and of the other cells, so its THD reads low.
+- tests/test_model.py: the AC response is the biquad with its f0, q and gain (1e-6);
+  the input form is monotonic and is gain*vs*tanh(u/vs) over -1 to 1 V; PD high holds
+  LPOUT at REF, the filter wakes t_on after the release and settles from zero; the
+  model's defaults are the table's tt row.
+
+Failures met:
+1. The model's operating point failed plain Newton, dynamic and true gmin stepping and
+   came out only by source stepping (a deck of the model alone, PD low). Cause: the
+   first timer charged at a constant rate 1/t_on that eased to zero at a soft top, so
+   at DC its node had no conductance where it started, and Newton's first step went
+   astray. Fix: the timer is an RC in both states, toward 2 with t_on/ln(2) while PD is
+   low (0 to 1 in t_on), toward 0 in 10 ns while PD is high: linear in its node; the
+   same deck solves the operating point at once.
+2. The model's deck under the bench stopped with "Unable to find definition of model
+   roubiq_lp" (signoff sim model, tt). Cause: run_deck writes a .spiceinit into the run
+   folder, and ngspice reads that one in place of signoff's ($SPICE_USERINIT_DIR, which
+   holds the configuration's osdi line). Fix: run_deck(init=None) writes none, so the
+   model's deck runs under signoff's init and loads the model that [spice] osdi names;
+   the transistor decks of analytic keep their own (analytic's figures unchanged).
+3. The macro's AC run under run_deck's .spiceinit gave tr_f0 0.93925 MHz and tr_q
+   0.70317 at tt against the ac bench's 0.93916 and 0.70341 (signoff's init sets
+   ngspice's HSPICE compatibility mode and more). Fix: that deck runs under signoff's
+   init too; tr_f0 and tr_q are now the ac bench's figures to the last digit.
+4. At slow_hot the model's response, fitted as the macro's (free numerator and a real
+   pole), read f0 75.6 kHz and missed by 0.707 rms (signoff sim model, slow_hot).
+   Cause: the model's output is an ideal source with no pole, and with a free
+   numerator a pole that is not there is not identifiable (a numerator zero cancels
+   it; the linear start put a spurious real root in the right half-plane). Fix: the
+   model's response is fitted with the same free numerator, to 5 MHz, without the
+   pole; the macro's keeps it. slow_hot then gave 4.7123 %, the other corners the same
+   figures as before.
+5. The records' long spectrum (make records) had a numerical floor at -97 dBc (a spur
+   at 14 kHz) at reltol 1e-7; with trtol 1, -104 dBc. Fix: reltol 1e-9 and trtol 1,
+   where the largest bin besides the fundamental and HD3 is HD5 at -125 dBc (HD3
+   -66.3 dBc at 40 mV).
+
+The planted fault r_s_short (tests/faults/r_s_short.patch, build `make layout`) draws a
+metal-1 strap along X2's R_S in the core's layout. Its LVS (signoff run
+signoff/roubiq_core.toml --only lvs on a scratch copy with the patch) shows the one
+merge, SA with SB: a net, the MIM CS, R_S and one tail device (parallel after the
+merge) fewer. On that copy the model bench at tt gives tr_f0 1.3635 MHz and tr_q
+1.0676 against the unchanged parameters: f0_err_pct 27.918, which fails model_f0.
+`signoff run signoff/roubiq.toml --only faults -j 1` on a scratch copy that holds this
+fault alone planted it, built the layout and ran model_f0 at the five corners in 85 s:
+27.761 to 28.194 % (tr_f0 1.0364 MHz at slow_hot to 1.8217 MHz at fast_cold), failed at
+every corner. The faults check then runs the whole specification once on a clean copy
+for its reference (with one core, ac's 50 samples first); that run was stopped, so
+the check's own verdict on the fault was not seen.
