@@ -16,7 +16,8 @@ the datasheet. Prints:
   noise_out_1k_nv, noise_out_100k_nv        output density, nV/sqrt(Hz)
   noise_out_uv                              output, rms, 1 kHz to 1 MHz, uV
   noise_in_100k_nv, noise_in_uv             input-referred, the same
-Exits non-zero when a simulation fails or a figure cannot be made."""
+Both runs use signoff's own .spiceinit (run_deck with init=None), as the deck benches
+do. Exits non-zero when a simulation fails or a figure cannot be made."""
 import math
 import os
 import re
@@ -88,7 +89,7 @@ def main():
             ".options sparse\n" + "\n".join(lines) + "\n.control\n" + "\n".join(cmds)
             + "\n.endc\n.end\n")
     try:
-        log = run_deck(deck, out / "res")
+        log = run_deck(deck, out / "res", init=None)
     except SpiceError as e:
         die(str(e))
     got = dict(re.findall(r"^(res\d+_(?:ohm|nv)) = (\S+)", log, re.M))
@@ -119,7 +120,7 @@ write noise.raw onoise_spectrum inoise_spectrum"""
         die("the macro deck has no input source Vin VINS REF 0")
     text = text.replace("\nVin VINS REF 0\n", "\nVin VINS REF DC 0 AC 1\n.options sparse\n", 1)
     try:
-        run_deck(text, out / "macro")
+        run_deck(text, out / "macro", init=None)
     except SpiceError as e:
         die(str(e))
     plot = read_raw(out / "macro/noise.raw")[-1]

@@ -170,7 +170,7 @@ def main():
         rel = releases(rng)
         folder = out / row["corner"]
         try:
-            run_deck(deck(row, rel), folder, init=[f"osdi {OSDI}"])
+            run_deck(deck(row, rel), folder, init=("set num_threads=1", f"osdi {OSDI}"))
         except SpiceError as e:
             die(str(e))
         plot = read_raw(folder / "seqm.raw")[-1]
