@@ -34,7 +34,8 @@ from roubiq_meas import SpiceError, read_raw, run_deck  # noqa: E402
 OSDI = ROOT / "build/model/roubiq.osdi"
 COSIM = ROOT / "build/cosim/wake_seq_cosim.so"
 TABLE = ROOT / "model/roubiq_params.csv"
-PARAMS = ("f0", "q", "gain", "a3", "t_on")
+# the model's parameters and the table's columns that hold them
+PARAMS = {"f0": "f0_hz", "q": "q", "gain": "gain", "a3": "a3_per_v2", "t_on": "t_on_s"}
 VDD, VIN = 1.8, 40e-3
 RELEASES, T_LOW, T_HIGH, T_FIRST = 6, 14e-6, 3e-6, 1e-6
 SEED = 20261225
@@ -54,7 +55,7 @@ def rows():
     if not out:
         die(f"{TABLE} holds no row")
     for r in out:
-        missing = [k for k in ("corner",) + PARAMS if k not in r]
+        missing = [k for k in ("corner", *PARAMS.values()) if k not in r]
         if missing:
             die(f"{TABLE} has no column {', '.join(missing)}")
     return out
@@ -76,7 +77,7 @@ def deck(row, rel):
         pwl += [f"{t:.7e} {VDD}", f"{t + 1e-9:.7e} 0",
                 f"{t + T_LOW:.7e} 0", f"{t + T_LOW + 1e-9:.7e} {VDD}"]
     t_end = rel[-1] + T_LOW + T_HIGH
-    par = " ".join(f"{k}={float(row[k]):.6g}" for k in PARAMS)
+    par = " ".join(f"{k}={float(row[c]):.6g}" for k, c in PARAMS.items())
     return f"""* ROUBIQ seq_model: wake_seq and the Verilog-A model, {row['corner']} parameters
 Vref REF 0 {VDD / 2}
 Vin VIN REF {VIN}
@@ -106,7 +107,7 @@ write seqm.raw vout v(ready) v(pd)
 
 def lp_step(row):
     """gain * OTA1(40 mV) in the model's own form (model/roubiq.va)."""
-    a3, gain = float(row["a3"]), float(row["gain"])
+    a3, gain = float(row["a3_per_v2"]), float(row["gain"])
     y = math.sqrt(-1 / (3 * a3)) * math.tanh(VIN / math.sqrt(-1 / (3 * a3))) \
         if a3 < 0 else VIN + a3 * VIN ** 3
     return gain * y
