@@ -958,9 +958,9 @@ series the slowest, so single timings carry about 30 %):
   the macro's input source carries AC 1 in that deck only, as do the lone resistors'
   current sources. A noise analysis with more than one point makes its totals plot
   current, so the spectra are written from plot noise1. Run: `signoff sim
-  signoff/roubiq.toml noise --corner tt` (2026-12-25, 12:58 UTC): every res_high_po size
+  signoff/roubiq.toml noise --corner tt` (2026-12-25, 13:45 UTC, under signoff's own .spiceinit): every res_high_po size
   in the simulated netlist (thirteen) makes 0.9999 to 1.0000 times 4kTR; LPOUT 410.65
-  nV/sqrt(Hz) at 100 kHz and 370.41 uV rms from 1 kHz to 1 MHz, input-referred 426.85
+  nV/sqrt(Hz) at 100 kHz and 370.45 uV rms from 1 kHz to 1 MHz, input-referred 426.85
   nV/sqrt(Hz) and 413.21 uV, as the review's own .noise run found (410 nV/sqrt(Hz),
   370 uV).
 - seq_model: ngspice 45 has no `pre_osdi` command in .spiceinit ("no such command");
