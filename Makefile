@@ -8,6 +8,8 @@
 #   make model                   the Verilog-A model (OpenVAF) into build/model/
 #   make records                 the model's long records (THD sweep, spectrum) into build/records/
 #   make crossings               the crossing corners, once, outside CI
+#   make datasheet RUN_NAME="..." the datasheet's plots and table from a sign-off run
+#                                (RUN, default build/signoff/roubiq) into docs/
 SHELL := /bin/bash
 CELLS   := zc_cfta zc_cfta_x1 zc_cfta_x2 zc_cfta_x3 cgm_bias out_stage pd_logic
 BENCH   ?= ac
@@ -17,7 +19,8 @@ XSCHEM  := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
 .PRECIOUS: build/netlist/plain/%.spice
-.PHONY: netlist cosim seq-tb reset-tb flow sim signoff test pytest clean layout crossings model records
+.PHONY: netlist cosim seq-tb reset-tb flow sim signoff test pytest clean layout crossings model records \
+  datasheet
 netlist: $(NETLISTS) cosim
 
 # The sequencer for d_cosim: Verilator through ngspice's vlnggen (it names the library
@@ -95,6 +98,15 @@ pytest:
 # its flow (benches seq, reset, flow) and the planted faults ([[fault]] in
 # signoff/roubiq.toml).
 test: pytest signoff
+
+# The datasheet's plots (docs/img/) and results table (in docs/datasheet.md) from the
+# outputs of one sign-off run of signoff/roubiq.toml (RUN) and the model's records; the
+# core's picture from the GDS. RUN_NAME names that run in every caption.
+RUN ?= build/signoff/roubiq
+datasheet: records layout
+	@test -n "$(RUN_NAME)" || { echo 'make datasheet needs RUN_NAME="the run it is made from"' >&2; exit 1; }
+	$${PYTHON_EXE:?PYTHON_EXE must name the Python with the klayout module} docs/layout_png.py
+	$(PYTHON) docs/datasheet.py $(RUN) build/records "$(RUN_NAME)"
 
 clean:
 	rm -rf build

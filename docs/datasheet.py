@@ -168,24 +168,52 @@ def spectrum_tt(spec, made_by):
     save(fig, "spectrum_tt.png", made_by)
 
 
-def thd_amplitude(records, made_by):
-    rows = list(csv.DictReader(open(need(records / "thd_amplitude.csv"))))
+def model_csv(path):
+    """Rows of one of the model's records (its first line says what made it)."""
+    lines = need(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("#"):
+        die(f"{path} does not say in its first line what made it")
+    rows = list(csv.DictReader(lines[1:]))
     if not rows:
-        die("thd_amplitude.csv holds no row")
+        die(f"{path} holds no row")
+    return rows
+
+
+def column(rows, name, path):
     try:
-        amp = [float(r["amplitude_mv"]) for r in rows]
-        thd = [float(r["thd_dbc"]) for r in rows]
-    except KeyError as e:
-        die(f"thd_amplitude.csv has no column {e.args[0]}")
-    fig, a = plt.subplots(figsize=(6.4, 3.2))
-    a.semilogx(amp, thd, "ko-", ms=3, lw=1)
-    a.axhline(-40, color="tab:red", lw=1, label="limit -40 dBc at 40 mV")
-    a.axhline(-46, color="tab:orange", lw=1, ls="--", label="stretch -46 dBc")
-    a.axvline(40, color="0.6", lw=0.5)
-    a.set_xlabel("input amplitude (mV peak, 100 kHz)")
-    a.set_ylabel("THD (dBc)")
-    a.legend(fontsize=8)
-    a.grid(True, which="both", lw=0.3)
+        return np.array([float(r[name]) for r in rows])
+    except KeyError:
+        die(f"{path} has no column {name}")
+
+
+def thd_amplitude(records, values, made_by):
+    path = records / "model_thd_vs_amplitude.csv"
+    rows = model_csv(path)
+    amp, thd = column(rows, "amp_mv_peak", path), column(rows, "thd_dbc", path)
+    path = records / "model_lpout_spectrum.csv"
+    rows = model_csv(path)
+    fs, lev = column(rows, "freq_hz", path), column(rows, "level_dbc", path)
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(9.6, 3.4))
+    a1.semilogx(amp, thd, "ko-", ms=3, lw=1, label="model, tt")
+    for c in CORNERS:
+        v = values.get(("lp_thd", c))
+        if v:
+            a1.plot([40], [float(v[0])], "s", color=COLOURS[c], ms=4,
+                    label=f"transistors, {c}")
+    a1.axhline(-40, color="tab:red", lw=1)
+    a1.axhline(-46, color="tab:orange", lw=1, ls="--")
+    a1.set_xlabel("input amplitude (mV peak, 100 kHz)")
+    a1.set_ylabel("THD (dBc)")
+    a1.legend(fontsize=7)
+    a1.grid(True, which="both", lw=0.3)
+    m = (fs > 0) & (fs <= 1.05e6)
+    a2.plot(fs[m] / 1e3, np.maximum(lev[m], -160), "k", lw=0.6)
+    a2.set_xlim(0, 1.05e3)
+    a2.set_ylim(-160, 5)
+    a2.set_xlabel("frequency (kHz)")
+    a2.set_ylabel("dBc")
+    a2.set_title("model, 40 mV at 100 kHz, 64 periods", fontsize=9)
+    a2.grid(True, lw=0.3)
     save(fig, "thd_amplitude.png", made_by)
 
 
@@ -342,7 +370,7 @@ def main():
     five_outputs(spec, made_by)
     n, f0r, qr, offr, offs = mismatch(spec, made_by)
     spectrum_tt(spec, made_by)
-    thd_amplitude(records, made_by)
+    thd_amplitude(records, values, made_by)
     wc, ws, wcl, wrdy, wfin, exc = wake(spec, values, made_by)
     noise(spec, made_by)
     text = need(SHEET).read_text()
@@ -355,11 +383,14 @@ def main():
          "HP, BP (IBP1), BS and AP as currents out of their pins into REF, over Gm1."),
         ("mismatch_tt.png", f"LP f0, Q and LPOUT's DC offset over the {n} mismatch "
          "samples at tt (bench ac; red lines: the limits of lp_f0 and lp_q)."),
-        ("thd_amplitude.png", "THD of LPOUT against the input amplitude at 100 kHz: "
-         "the Verilog-A model at tt with the parameters of model/roubiq_params.csv "
-         "(make records), not the transistors; a transistor sweep is too long for CI. "
-         "Its third-order term comes from the OTA's DC transfer; the second harmonic "
-         "of the output stage is not in the model."),
+        ("thd_amplitude.png", "Left: THD of LPOUT against the input amplitude at "
+         "100 kHz, from the Verilog-A model at tt with the tt row of "
+         "model/roubiq_params.csv (make records), not from the transistors, whose sweep "
+         "is too long for CI; squares: the transistors' THD at 40 mV at each corner "
+         "(bench thd; red line the -40 dBc limit, orange the -46 dBc stretch). The "
+         "model holds only OTA1's third-order term, from the OTA's DC transfer, so it "
+         "reads lower than the transistors, whose output stage adds a second harmonic. "
+         "Right: the model's LPOUT spectrum for 40 mV peak, 64 periods (make records)."),
         ("spectrum_tt.png", "LPOUT spectrum for 40 mV peak at 100 kHz, transistors at tt "
          "(bench thd: 4 periods, 2048 samples, no window)."),
         ("wake.png", f"Wake-up at the slowest corner, {wc} (bench wake): PD, BIAS_OK, "
