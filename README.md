@@ -8,9 +8,14 @@ after power-down is released.
 
 Every block is in transistors; the filter core (the three ZC-CFTAs, R, C1 and C2) is
 drawn in Magic and its extraction is what the macro's benches simulate. The macro is
-checked at five corners and over 50 mismatch samples. The sequencer has its own bench,
-a reset test under Icarus and an OpenROAD flow. Not built yet: the Verilog-A model and
-the datasheet (signoff/pending lists what is not met or not built).
+checked at five corners and over 50 mismatch samples. A Verilog-A model of the LP path
+takes its parameters from block benches at each corner; the sequencer has its own
+bench, a reset test under Icarus, a bench around the model and an OpenROAD flow.
+signoff/pending lists what is not met.
+
+The datasheet, for a designer who uses the macro: [docs/datasheet.md](docs/datasheet.md)
+(pins, operating conditions, results over corners and mismatch, curves, layout,
+schematics).
 
 ## Block diagram
 
@@ -38,14 +43,16 @@ the datasheet (signoff/pending lists what is not met or not built).
 - `flow/` wake_seq through OpenROAD-flow-scripts (sky130hd): config.mk, the SDC and
   run.sh, which runs the flow into build/flow/ and prints DRC, slack and cells.
 - `benches/` ngspice decks and their post scripts, one per row of the check, and the
-  command benches (analytic, cfstab, op).
+  command benches (analytic, cfstab, op, model, noise, seq_model).
 - `model/` roubiq.va, the Verilog-A model of the LP path (`make model`), its parameters at
   the five corners (roubiq_params.csv), their generator params.py and records.py.
 - `roubiq_meas/` the measurement package: ngspice raw reader, biquad fit, THD.
 - `signoff/` the sign-off configurations (roubiq.toml for the macro, roubiq_core.toml for
   the drawn core, crossings.toml run once outside CI), the locked limits and the pending
   list.
-- `docs/` design notes (each design failure, its cause and fix) and the review table.
+- `docs/` the datasheet with its plots (docs/img/, made by `make datasheet` from a
+  sign-off run: docs/datasheet.py and docs/layout_png.py), the design notes (each design
+  failure, its cause and fix) and the review table.
 
 ## Results
 
@@ -115,6 +122,9 @@ derate); 46 cells, reported only.
     make layout      # the core's GDS from layout/roubiq_core.tcl into build/layout/
     make crossings   # the crossing corners, once, outside CI
     make flow        # wake_seq through the OpenROAD flow into build/flow/
+    make model       # the Verilog-A model into build/model/ (OpenVAF)
+    make records     # the model's long records (THD sweep, spectrum) into build/records/
+    make datasheet RUN_NAME="..."   # the datasheet's plots and table from a sign-off run
 
 `.ci/run` installs the Python packages, runs `make test`, prints signoff/pending and
 fails if a test fails or a sign-off verdict is FAIL or ERROR.
@@ -127,9 +137,11 @@ fails if a test fails or a sign-off verdict is FAIL or ERROR.
   Magic, netgen and KLayout (signoff's DRC, LVS and extraction of the core), GNU make,
   patch.
 - OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and OpenSTA (`sta`),
-  for wake_seq's flow.
+  for wake_seq's flow; OpenVAF (`openvaf`) for the model.
 - The sky130A kit under `$PDK_ROOT`.
-- Python 3.11 with numpy, scipy and pytest at the versions in requirements.txt.
+- Python 3.11 with numpy, scipy, pytest and matplotlib (the datasheet's plots) at the
+  versions in requirements.txt; `$PYTHON_EXE`, a Python with the klayout module, for
+  the layout's picture.
 
 The raw-file reader in roubiq_meas is strict where a general library is lenient: it
 refuses a file that is not whole and well formed and never returns partial data (every
