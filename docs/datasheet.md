@@ -180,7 +180,29 @@ to the macro: f0 and Q from the lone ZC-CFTA's Gm and alpha with the core's R, C
 (the paper's equations (6a, 6b)), the gain from the output stage's own bench, a3 from
 the OTA's DC transfer. The table of the five corners is model/roubiq_params.csv.
 
-## What is not met or not built
+## Known limitations
 
-Every unmet figure of the project is listed in signoff/pending of the sources, with its
-figure and reason.
+Untrimmed figures that a user should plan around; each is on signoff/pending of the
+sources with its figure and reason.
+
+- f0 spreads 0.71 to 1.28 MHz over the five corners (results table): it meets the
+  0.70 to 1.30 MHz limit with margins of about 1.5 % at slow_hot and fast_cold, not the
+  0.85 to 1.15 MHz stretch window, which needs the planned start-up trim against the
+  bench clock. Over mismatch at those two corners the design review of the corners
+  round (finding Y5: 100 samples each, another seed) found 25 of 200 samples outside
+  0.70 to 1.30 MHz; the trim is what closes it.
+- THD over mismatch at slow_cold: the same review found 4 of 40 samples above
+  -40 dBc (worst -34.7 dBc, second harmonic), where the output stage's class-A margin
+  is negative; the nominal corners and the mismatch run at tt meet the limit.
+- The bias currents spread by sigma 5.7 % over mismatch at tt (the plan's budget is
+  2 %); it moves the supply current and, through Gm, f0.
+- The follower inputs lose 1.1 to 3.7 % of their current at 10 MHz to the capacitance
+  that drives them (the plan's budget 0.5 %); at 1 MHz the loss is under 0.1 %.
+- The output stage's input impedance (0.64 to 1.46 kOhm at 1 MHz) and its input pole
+  (57 to 80 MHz) are above and below the plan's budgets; no limit of the specification
+  binds them.
+- At ff, 125 C and 1.62 V (outside the five corners) the bias's cascode leaves
+  saturation; every row still holds there.
+- The model holds OTA1's third-order term only; its THD reads 5 to 18 dB below the
+  transistors' (model bench), so use it for timing and the linear response, and the
+  transistor THD figures for linearity.
