@@ -173,12 +173,26 @@ The leaf cells are xschem schematics in cells/.
 
 ## The model
 
-model/roubiq.va is a Verilog-A model of the LP path (ports vin, ref, pd, lpout) with
-f0, Q, gain and a third-order coefficient a3 as parameters, compiled with OpenVAF
-(`make model`). Its parameters come from block benches at each corner, never from a fit
-to the macro: f0 and Q from the lone ZC-CFTA's Gm and alpha with the core's R, C1 and C2
-(the paper's equations (6a, 6b)), the gain from the output stage's own bench, a3 from
-the OTA's DC transfer. The table of the five corners is model/roubiq_params.csv.
+model/roubiq.va is a Verilog-A model of the LP path (ports vin, ref, pd, lpout) for
+system simulation, compiled with OpenVAF (`make model`, build/model/roubiq.osdi). It is
+continuous-time only (ddt and internal nodes): OTA1's compression as vs*tanh(u/vs)
+with a3 = -1/(3*vs^2) on u = V(vin) - V(ref), the biquad w0^2/(s^2 + s*w0/q + w0^2),
+and the gain into LPOUT from an ideal source referred to REF. PD high holds LPOUT at
+REF; after PD falls the filter starts from zero t_on later (PD's release to CLAMP's
+fall). Its parameters come from block benches at each corner, never from a fit to the
+macro: f0 and q from the lone ZC-CFTA's Gm and alpha with the core's R, C1 and C2 (the
+paper's equations (6a, 6b), with R plus the 100 Ohm source), the gain from the output
+stage's own bench, a3 from the OTA's DC transfer, t_on from a bench of the bias and
+pd_logic. The five corners' parameters are in model/roubiq_params.csv (first line: the
+command that wrote it). In ngspice:
+
+    * .spiceinit: osdi build/model/roubiq.osdi
+    N1 VIN REF PD LPOUT roubiq_tt
+    .model roubiq_tt roubiq f0=982850 q=0.7151 gain=0.96817 a3=-1.2178 t_on=1.4746e-06
+
+The model's f0 lies 2.8 to 4.7 % above the transistors' LPOUT f0 over the five corners
+(row model_f0, at most 5 %, results table): the cells' excess phase, which equation
+(6a) does not hold, lowers the transistors' f0.
 
 ## Known limitations
 
