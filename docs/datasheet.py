@@ -15,7 +15,6 @@ written into the captions and above the table, so that each figure names its run
 import csv
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -27,8 +26,9 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from roubiq_meas import read_raw  # noqa: E402
+sys.path.insert(0, str(ROOT / "docs"))
+from results_table import CORNERS, limit, run_status, run_values, spec_rows  # noqa: E402
 
-CORNERS = ["tt", "slow_cold", "fast_hot", "slow_hot", "fast_cold"]
 COLOURS = {"tt": "k", "slow_cold": "tab:blue", "fast_hot": "tab:red",
            "slow_hot": "tab:orange", "fast_cold": "tab:cyan"}
 IMG = ROOT / "docs/img"
@@ -299,26 +299,8 @@ def source(bench):
     return "see its bench"
 
 
-def limit(r):
-    lo, hi = r.get("min"), r.get("max")
-    unit = f" {r['unit']}" if r.get("unit") else ""
-    if lo is not None and hi is not None:
-        return f"{lo:g} to {hi:g}{unit}"
-    return f"at least {lo:g}{unit}" if lo is not None else f"at most {hi:g}{unit}"
-
-
-def table(spec, values):
-    rows = []
-    for f in (ROOT / "signoff/roubiq.limits.toml", ROOT / "signoff/roubiq.toml"):
-        rows += [dict(r, locked=f.name.endswith("limits.toml"))
-                 for r in tomllib.loads(f.read_text()).get("spec", [])]
-    status = {}
-    lines = need(spec / "table.md").read_text().splitlines()
-    for line in lines[2:]:
-        cells = [c.strip() for c in line.strip("|").split(" | ")]
-        if len(cells) != 8:
-            die(f"cannot read a line of table.md: {line}")
-        status[cells[0].replace("\\|", "|")] = cells[7]
+def table(run, values):
+    rows, status = spec_rows(), run_status(run)
     out = ["| row | what | limit | min | typ (tt) | max | over | from | status |",
            "|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
@@ -358,10 +340,9 @@ def main():
         die(__doc__.split("\n\n")[1])
     run, records, name = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
     spec = need(run / "spec")
-    values = {}
-    with open(need(spec / "values.csv"), newline="") as fh:
-        for r in csv.DictReader(fh):
-            values.setdefault((r["row"], r["where"]), []).append(r["value"])
+    need(spec / "values.csv")
+    need(spec / "table.md")
+    values = run_values(run)
     made_by = f"python3 docs/datasheet.py, from {name}"
     stop = lp_response(spec, made_by)
     att = ", ".join(f"{v:.1f} dB at {fx / 1e6:g} MHz" for fx, v in stop["tt"].items())
@@ -408,7 +389,7 @@ def main():
              f"that the bias, the output stage and pd_logic were simulated from their "
              f"schematics with estimated wire loads, the core from its extraction. "
              f"Rows marked (project) are the project's own, beyond the specification's "
-             f"locked rows; stretch rows gate nothing.\n\n{table(spec, values)}\n\n"
+             f"locked rows; stretch rows gate nothing.\n\n{table(run, values)}\n\n"
              f"Mismatch at tt ({n} samples): LP f0 {f0r[0]:.4f} to {f0r[1]:.4f} MHz, "
              f"Q {qr[0]:.4f} to {qr[1]:.4f}, LPOUT offset {offr[0]:.1f} to "
              f"{offr[1]:.1f} mV (sigma {offs:.1f} mV). Wake at its slowest corner, "
