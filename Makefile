@@ -5,6 +5,7 @@
 #   make test                    pytest, then the sign-off run (its planted faults included)
 #   make layout                  the core's layout (Magic) into build/layout/
 #   make crossings               the crossing corners, once, outside CI
+#   make sheets                  PNGs of the four zc_cfta sheets into docs/img/ (committed)
 SHELL := /bin/bash
 CELLS   := zc_cfta zc_cfta_x1 zc_cfta_x2 zc_cfta_x3 cgm_bias out_stage pd_logic
 BENCH   ?= ac
@@ -14,7 +15,7 @@ XSCHEM  := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
 .PRECIOUS: build/netlist/plain/%.spice
-.PHONY: netlist cosim seq-tb sim signoff test pytest clean layout crossings
+.PHONY: netlist cosim seq-tb sim signoff test pytest clean layout crossings sheets
 netlist: $(NETLISTS) cosim
 
 # The sequencer for d_cosim: Verilator through ngspice's vlnggen (it names the library
@@ -54,6 +55,25 @@ build/layout/roubiq_core.gds: layout/roubiq_core.tcl
 # Crossings, run once outside CI and recorded in docs/design-notes.md.
 crossings: netlist layout
 	signoff run signoff/crossings.toml --only spec --out build/signoff/crossings
+
+# PNGs of the four zc_cfta sheets, docs/img/sch_<cell>.png, made by `make sheets`: xschem's
+# own SVG export of the sheet (light colours, zoomed to fit 9000 x 2750), rendered by
+# rsvg-convert (Debian's librsvg2-bin) and cut to 16 colours by ImageMagick's magick, which
+# writes as the picture's first line the command that made it. Each must stay under 400 kB.
+SHEETS := zc_cfta zc_cfta_x1 zc_cfta_x2 zc_cfta_x3
+XSCHEM_SVG := xschem --rcfile xschemrc -x --tcl 'set undo_type memory; set dark_colorscheme 0; set change_lw 0'
+sheets: $(patsubst %,docs/img/sch_%.png,$(SHEETS))
+docs/img/sch_%.png: cells/%.sch cells/%.sym xschemrc
+	@mkdir -p build/sheets docs/img $(HOME)/.xschem
+	@rm -f build/sheets/$*.svg
+	$(XSCHEM_SVG) --command 'xschem line_width 1.5; xschem zoom_full; xschem print svg $(CURDIR)/build/sheets/$*.svg 9000 2750; exit' \
+	  $< > build/sheets/$*.log 2>&1
+	@test -s build/sheets/$*.svg || { cat build/sheets/$*.log; echo "xschem wrote no build/sheets/$*.svg" >&2; exit 1; }
+	rsvg-convert -b white build/sheets/$*.svg | magick - +dither -colors 16 -background white \
+	  -gravity northwest -splice 0x36 -font DejaVu-Sans -pointsize 22 \
+	  -annotate +20+6 '$@: made by make sheets (xschem SVG export of $<, rsvg-convert, magick)' \
+	  -define png:exclude-chunks=date,time PNG8:$@
+	@test $$(stat -c %s $@) -lt 400000 || { echo "$@ is 400 kB or more" >&2; rm -f $@; exit 1; }
 
 sim: netlist
 	signoff sim signoff/roubiq.toml $(BENCH) --corner $(CORNER)
