@@ -27,7 +27,11 @@ not met or not built).
 - `cells/` leaf cells as xschem schematics with symbols: zc_cfta (all five outputs, for
   the lone-cell bench) and its three variants zc_cfta_x1, _x2, _x3 (each builds only the
   outputs that the core reads), cgm_bias, out_stage, pd_logic (each device carries the
-  reason for its size beside it).
+  reason for its size beside it). The four zc_cfta sheets are drawn as circuits (signal
+  left to right, mirrors joined by wires, units as instance arrays); cgm_bias,
+  out_stage and pd_logic are still devices joined by labels (pending schematics).
+- `docs/img/` a PNG of each zc_cfta sheet (sch_zc_cfta.png, sch_zc_cfta_x1.png, ...),
+  written by `make sheets`.
 - `spice/` the levels above them: roubiq_core (X1..X3, R, C1, C2) and roubiq (the macro).
 - `layout/` roubiq_core.tcl, the Magic script that draws the core, and the netlist that
   its LVS compares against.
@@ -101,6 +105,7 @@ for them), reads 273.385 uA on the extraction (met), in the same run.
     make netlist     # leaf netlists from the schematics into build/ (never committed)
     make layout      # the core's GDS from layout/roubiq_core.tcl into build/layout/
     make crossings   # the crossing corners, once, outside CI
+    make sheets      # PNGs of the four zc_cfta sheets into docs/img/
 
 `.ci/run` installs the Python packages, runs `make test`, prints signoff/pending and
 fails if a test fails or a sign-off verdict is FAIL or ERROR.
@@ -110,7 +115,8 @@ fails if a test fails or a sign-off verdict is FAIL or ERROR.
 - `signoff`, the project's sign-off tool: only a last line of `SIGNOFF PASS` is signed
   off. `SIGNOFF OPEN` means every failure is on the pending list; it is not a sign-off.
 - ngspice 45 with XSPICE's d_cosim and `vlnggen`, Verilator, xschem, Magic, netgen and
-  KLayout (signoff's DRC, LVS and extraction of the core), GNU make, patch.
+  KLayout (signoff's DRC, LVS and extraction of the core), GNU make, patch; for
+  `make sheets` only, rsvg-convert (Debian's librsvg2-bin) and ImageMagick.
 - The sky130A kit under `$PDK_ROOT`.
 - Python 3.11 with numpy, scipy and pytest at the versions in requirements.txt.
 

@@ -950,3 +950,62 @@ series the slowest, so single timings carry about 30 %):
   11:13 to 11:19 UTC): 6 min 32 s, both configurations with their faults; every
   figure as before but wake_settle and ready_after_settle, which moved by at most
   1.4 ns (fast_cold, 1.8398 to 1.8412 us).
+
+### Schematics redrawn (S6)
+
+The four zc_cfta sheets (zc_cfta and its variants zc_cfta_x1, _x2, _x3) were grids of
+devices joined only by labels. They are now drawn as circuits, in two rows of the sheet,
+each between its own VDD rail (top) and VSS rail (bottom):
+- top, signal from left to right: the F port and the current follower (MPF, MKF, MC,
+  the D diode, the loop amplifier MA1/MA2 with MAL1/MAL2, CC, MS8), the PI diode with
+  its copies to ZC and Z, the clamp MK1/MK2 on Z, the pair M1A/M1B with RS, CS and the
+  tails, the DA and DB diodes, then the output columns (the NB diode column, XP1..XP3,
+  the NA diode column, XN1, XN2), each a P copy over its N copy;
+- bottom: the bias lines (IBIAS received by MB1/MB2, the VBP, VCP and VCN diodes) and
+  the VBP wake booster.
+- Each mirror is its diode and its copies joined by a gate-line wire (DA, DB, NA, NB,
+  D, PI, AL, and IBIAS to MNR and MNR2); the degenerated sources reach the VDD or VSS
+  rail through their resistors. Labels (lab_pin) are left for the supplies, the bias
+  lines IBIAS, VBP, VCP and VCN, the switch controls PD, PDB, CLAMP, CLAMPB and the port
+  REF. Every other net is joined by wires only and carries one net-name tag (lab_wire,
+  once a net, so it joins nothing) that keeps its name in the netlist: the layout
+  labels some of them, and cfstab finds its loop break by F and GC.
+- Units that share every terminal's net are instance arrays: MB1[1:4], MT1[1:4],
+  MT2[1:4], MPF[1:6], MNZ[1:6], MNC[1:6]; each element is netlisted as a device of its
+  own, so each draws its own mismatch. No other devices share all their nets.
+- Devices whose body is a supply use the kit's three-terminal symbols (nfet3_01v8,
+  pfet3_01v8 and their _lvt forms, body=VSS or VDD), which netlist the same line as the
+  four-terminal ones; the pair, MB2, MA1, MA2 and MC keep four terminals, body wired to
+  the source.
+- The reasons beside the devices are the sheets' old reasons, shortened where long,
+  one text for each group of copies (MPPk, MNNk, ...); the variants are the same
+  drawing with the unread output columns left out (x1: no NA column, XN1, XN2; x2: no
+  XP2, XP3, XN2; x3: no XP2, XP3), every other item at the same place.
+- Netlist comparison, before and after, for all seven leaf netlists: `make netlist`,
+  then for each build/netlist/plain/*.spice the sorted device lines with continuation
+  lines joined and comments left out (`sed -e ':a;N;$!ba;s/\n+/ /g' | grep -v '^\*' |
+  sort`), diffed against the copy made before the change. cgm_bias, out_stage,
+  pd_logic: empty. Each zc_cfta sheet: 30 lines out and 30 in, the units renamed by
+  the instance arrays, MB1_k to MB1[k], MT1_k to MT1[k], MT2_k to MT2[k] (k = 1..4),
+  MPF_k to MPF[k], MNZ_k to MNZ[k], MNC_k to MNC[k] (k = 1..6), with the same nets and
+  parameters; read NAME[k] as NAME_k and the comparison is empty, for the plain and
+  for the wire-loaded netlists (wireload.py gives the same 82 loads on zc_cfta). No
+  script or bench names a unit: the layout script names the groups (MB1, MT1, ...),
+  and the op bench already renames X...[k] for its probes. The netlist order changed
+  only where MT1 and MT2 units alternated.
+- The drawn core's LVS against the new netlists: `make netlist layout` then
+  `signoff run signoff/roubiq_core.toml --only lvs`: PASS, circuits match uniquely
+  (2026-12-25, 13:32 UTC, as before the change at 12:51 UTC).
+- The lone-cell bench, `signoff sim signoff/roubiq.toml cell --corner tt`, before
+  (12:51 UTC) and after (13:32 UTC): the same figures to the last digit (cell_gm_uas
+  46.618, cell_gm_spread_pct 0.0002, cell_alpha 0.99986, cell_loop_excess_rad 0.00792,
+  cell_rf10_ohm 1721, cell_rz_mohm 52.957, cell_gm_vdd_pct 0.1118, and the rest).
+- Pictures: `make sheets` writes docs/img/sch_<cell>.png for the four sheets with
+  xschem's own SVG export, rsvg-convert and magick (16 colours), 343 to 363 kB each.
+  What failed on the way: xschem's zoom to fit, run without a display, leaves texts out
+  of the sheet's extent, so a title above the topmost symbol was cut off; the title now
+  sits below the row of ports. ImageMagick's dithering made thin wires dashed; it is
+  off. Texts checked for overlap by their boxes in the SVG (each reason, heading and
+  label against every other text and every drawn line): none.
+- Not redrawn: cgm_bias, out_stage and pd_logic are still devices joined by labels
+  (pending schematics).
