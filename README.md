@@ -32,7 +32,11 @@ schematics).
 - `cells/` leaf cells as xschem schematics with symbols: zc_cfta (all five outputs, for
   the lone-cell bench) and its three variants zc_cfta_x1, _x2, _x3 (each builds only the
   outputs that the core reads), cgm_bias, out_stage, pd_logic (each device carries the
-  reason for its size beside it).
+  reason for its size beside it). The four zc_cfta sheets are drawn as circuits (signal
+  left to right, mirrors joined by wires, units as instance arrays); cgm_bias,
+  out_stage and pd_logic are still devices joined by labels (pending schematics).
+- `docs/img/` a PNG of each zc_cfta sheet (sch_zc_cfta.png, sch_zc_cfta_x1.png, ...),
+  written by `make sheets`.
 - `spice/` the levels above them: roubiq_core (X1..X3, R, C1, C2) and roubiq (the macro).
 - `layout/` roubiq_core.tcl, the Magic script that draws the core, and the netlist that
   its LVS compares against.
@@ -125,6 +129,7 @@ derate); 46 cells, reported only.
     make model       # the Verilog-A model into build/model/ (OpenVAF)
     make records     # the model's long records (THD sweep, spectrum) into build/records/
     make datasheet RUN_NAME="..."   # the datasheet's plots and table from a sign-off run
+    make sheets      # PNGs of the four zc_cfta sheets into docs/img/
 
 `.ci/run` installs the Python packages, runs `make test`, prints signoff/pending and
 fails if a test fails or a sign-off verdict is FAIL or ERROR.
@@ -135,7 +140,8 @@ fails if a test fails or a sign-off verdict is FAIL or ERROR.
   off. `SIGNOFF OPEN` means every failure is on the pending list; it is not a sign-off.
 - ngspice 45 with XSPICE's d_cosim and `vlnggen`, Verilator, Icarus Verilog, xschem,
   Magic, netgen and KLayout (signoff's DRC, LVS and extraction of the core), GNU make,
-  patch.
+  patch; for
+  `make sheets` only, rsvg-convert (Debian's librsvg2-bin) and ImageMagick.
 - OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and OpenSTA (`sta`),
   for wake_seq's flow; OpenVAF (`openvaf`) for the model.
 - The sky130A kit under `$PDK_ROOT`.
