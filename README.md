@@ -140,8 +140,7 @@ fails if a test fails or a sign-off verdict is FAIL or ERROR.
   off. `SIGNOFF OPEN` means every failure is on the pending list; it is not a sign-off.
 - ngspice 45 with XSPICE's d_cosim and `vlnggen`, Verilator, Icarus Verilog, xschem,
   Magic, netgen and KLayout (signoff's DRC, LVS and extraction of the core), GNU make,
-  patch; for
-  `make sheets` only, rsvg-convert (Debian's librsvg2-bin) and ImageMagick.
+  patch; for `make sheets` only, rsvg-convert (Debian's librsvg2-bin) and ImageMagick.
 - OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys, OpenROAD and OpenSTA (`sta`),
   for wake_seq's flow; OpenVAF (`openvaf`) for the model.
 - The sky130A kit under `$PDK_ROOT`.
