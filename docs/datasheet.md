@@ -169,7 +169,30 @@ bottom; each cell's rows above it.*
 
 ## Schematics
 
-The leaf cells are xschem schematics in cells/.
+The leaf cells are xschem schematics in cells/, each device with the reason for its
+size beside it; the levels above them (spice/roubiq_core.spice, spice/roubiq.spice) are
+SPICE. Each picture below is made by `make sheets` from the sheet of this revision
+(xschem's SVG export, rsvg-convert, ImageMagick); open the .sch in xschem to read the
+texts at full size.
+
+![zc_cfta](img/sch_zc_cfta.png)
+
+*zc_cfta, the ZC-CFTA with all five outputs (the lone-cell bench's cell): current
+follower F to Z and ZC, degenerated OTA with its output copies, bias lines and the VBP
+wake booster (make sheets, cells/zc_cfta.sch).*
+
+![zc_cfta_x1](img/sch_zc_cfta_x1.png)
+
+*zc_cfta_x1 (X1 of the core: ZC, XP1 to XP3), the same drawing with the unread copies
+left out (make sheets, cells/zc_cfta_x1.sch).*
+
+![zc_cfta_x2](img/sch_zc_cfta_x2.png)
+
+*zc_cfta_x2 (X2: ZC, XP1, XN1) (make sheets, cells/zc_cfta_x2.sch).*
+
+![zc_cfta_x3](img/sch_zc_cfta_x3.png)
+
+*zc_cfta_x3 (X3: ZC, XP1, XN1, XN2) (make sheets, cells/zc_cfta_x3.sch).*
 
 ## The model
 
