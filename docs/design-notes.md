@@ -966,6 +966,13 @@ series the slowest, so single timings carry about 30 %):
 - seq_model: ngspice 45 has no `pre_osdi` command in .spiceinit ("no such command");
   the model loads with `osdi FILE` there.
 
+### Datasheet (docs/datasheet.py)
+- The first plot of the 40 mV spectrum took every point of thd.raw (2049: four periods
+  and one more sample) at the sample rate of the whole span, so no bin fell on a
+  harmonic and leakage filled the plot at -55 to -80 dBc. Fix: the first 2048 samples,
+  as benches/thd_post.py takes them (bins of 25 kHz, harmonics on bins 8, 12, 16 ...).
+  Seen on a development composite of `signoff sim` runs (2026-12-25, 13:00 UTC).
+
 ### wake_seq: logic checks and flow
 
 Runs named "signoff sim BENCH" here are `signoff sim signoff/roubiq.toml BENCH` (the
