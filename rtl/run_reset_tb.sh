@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Builds wake_seq's reset test with Icarus Verilog (every flop starts at x there) and
-# runs its ten power-up orders in one simulation. Prints each failed check and, last,
-# "reset_failures = N" and "reset_checks = N".
+# runs its eleven power-up orders in one simulation. Prints each failed check and, last,
+# "reset_failures = N", "reset_checks = N" and "reset_listed_misses = N" (the failed
+# checks of the test's listed miss, which reset_failures leaves out; signoff/pending).
 # Usage: rtl/run_reset_tb.sh [OUTDIR]   (default build/rtl_reset); exits non-zero if the
 # test fails to build or finish, or prints no figures.
 set -euo pipefail
@@ -15,7 +16,10 @@ vvp -n "$out/wake_seq_reset_tb.vvp" > "$out/run.log" 2>&1 \
     || { cat "$out/run.log" >&2; echo "the reset test did not finish" >&2; exit 2; }
 f=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$out/run.log")
 c=$(sed -n 's/^checks = \([0-9][0-9]*\)$/\1/p' "$out/run.log")
-[ -n "$f" ] && [ -n "$c" ] || { cat "$out/run.log" >&2; echo "no failures/checks line" >&2; exit 2; }
+m=$(sed -n 's/^listed_misses = \([0-9][0-9]*\)$/\1/p' "$out/run.log")
+[ -n "$f" ] && [ -n "$c" ] && [ -n "$m" ] \
+    || { cat "$out/run.log" >&2; echo "no failures/checks/listed_misses line" >&2; exit 2; }
 grep '^FAIL' "$out/run.log" || true
 echo "reset_failures = $f"
 echo "reset_checks = $c"
+echo "reset_listed_misses = $m"

@@ -8,10 +8,12 @@
 //            and wake-up) and stays high to the end of the run
 // Run by rtl/run_reset_tb.sh. Prints one line per failed check and, last,
 // "failures = N" and "checks = N".
-// Outside the test: a clock that starts only after por has fallen. por is high until
-// VDD and clk are good (wake_seq's port list), and with no clock edge and no edge of
-// por or pd, Icarus's edge-triggered clear leaves the flops at x where the silicon's
-// level-sensitive clear has cleared them.
+// Listed miss, run but not counted in "failures": the last case, a clock that starts
+// only after por has fallen. por is high until VDD and clk are good (wake_seq's port
+// list), and with no clock edge and no edge of por or pd while por is high, Icarus's
+// edge-triggered clear leaves the flops at x where the silicon's level-sensitive clear
+// has cleared them: READY is x from the first edge on and never rises. Its failed
+// checks print as "FAIL (listed miss)" and count in "listed_misses".
 `timescale 1ns/1ps
 
 module wake_seq_reset_case #(
@@ -141,7 +143,8 @@ module wake_seq_reset_case #(
 endmodule
 
 module wake_seq_reset_tb;
-    localparam int N = 10;
+    localparam int N = 11;
+    localparam int LISTED = 10;                         // the listed miss (see the top)
     localparam real T_MAX = 2541.7 + 15000.0 + 10.0;   // ns: the last case's end
     int f[N], c[N];
     bit d[N];
@@ -176,11 +179,18 @@ module wake_seq_reset_tb;
     wake_seq_reset_case #(.NAME("por released on a rising clk edge"),
                           .POR_FALL(1050.0))
         u9 (.failures(f[9]), .checks(c[9]), .done(d[9]));
+    wake_seq_reset_case #(.NAME("(listed miss) clock starts after por has fallen"),
+                          .CLK_X(1), .CLK_RISE(1500.0))
+        u10 (.failures(f[10]), .checks(c[10]), .done(d[10]));
 
-    int failures = 0, checks = 0;
+    int failures = 0, checks = 0, listed = 0;
     initial begin
         #(T_MAX);
         for (int i = 0; i < N; i++) begin
+            if (i == LISTED) begin
+                listed += f[i] + (d[i] ? 0 : 1);
+                continue;
+            end
             failures += f[i];
             checks   += c[i] + 1;
             if (!d[i]) begin
@@ -190,6 +200,7 @@ module wake_seq_reset_tb;
         end
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);
+        $display("listed_misses = %0d", listed);
         $finish;
     end
 endmodule

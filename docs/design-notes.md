@@ -994,7 +994,11 @@ benches seq, reset and flow have no corners); 2026-12-25, one bench at a time.
   the flops, and `if (!sync[1])` with sync[1] at x leaves the count at x. Cause: the
   simulator's edge-only clear; the silicon's clear is a level and has cleared the
   flops while por was high, and por is high until VDD and clk are good (wake_seq's
-  port list). No change to wake_seq; the test leaves that order out and says why.
+  port list). No change to wake_seq. The order was first left out of the test; it is
+  now in it as its eleventh case, a listed miss that the test runs and prints
+  (reset_listed_misses = 2, its two failed checks) and that reset_failures leaves out
+  (signoff sim reset, 2026-12-25 14:00 UTC: reset_failures = 0 of 50 checks); it is on
+  signoff/pending as reset_late_clock.
   Mutants tried on a copy: READY ungated (9 failures, the fault ready_ungated), READY's
   flop not cleared (12), a one-flop synchroniser (10), the count of 99 (10).
 - Flow, first run: the flow's own finish report (6_finish.rpt) had one setup
