@@ -5,6 +5,7 @@
 #   make test                    pytest, then the sign-off run (its planted faults included)
 #   make layout                  the core's layout (Magic) into build/layout/
 #   make crossings               the crossing corners, once, outside CI
+#   make sheets                  PNG pictures of the leaf sheets in SHEETS into docs/img/
 SHELL := /bin/bash
 CELLS   := zc_cfta zc_cfta_x1 zc_cfta_x2 zc_cfta_x3 cgm_bias out_stage pd_logic
 BENCH   ?= ac
@@ -14,7 +15,7 @@ XSCHEM  := xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 
 .PRECIOUS: build/netlist/plain/%.spice
-.PHONY: netlist cosim seq-tb sim signoff test pytest clean layout crossings
+.PHONY: netlist cosim seq-tb sim signoff test pytest clean layout crossings sheets
 netlist: $(NETLISTS) cosim
 
 # The sequencer for d_cosim: Verilator through ngspice's vlnggen (it names the library
@@ -50,6 +51,28 @@ build/layout/roubiq_core.gds: layout/roubiq_core.tcl
 	@mkdir -p build/layout
 	$(MAGIC) layout/roubiq_core.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@test -f $@ || { tail -20 build/layout.log; echo "Magic wrote no $@" >&2; exit 1; }
+
+# Pictures of the leaf sheets, docs/img/sch_<cell>.png for each cell in SHEETS: xschem's
+# own SVG export (xschem print svg, light colours, zoomed to the sheet's frame) into
+# build/sheets/, then Debian's rsvg-convert (librsvg2-bin) to PNG on white; a tEXt chunk
+# after the PNG header names the command. SHEET_PX_<cell> is the picture's size in
+# pixels, the frame's aspect ratio, so that 0.2 text is about 9 px high.
+SHEETS := pd_logic
+SHEET_PX_pd_logic := 2700 1780
+PNG_NOTE = import sys, struct, zlib; f = sys.argv[1]; p = open(f, 'rb').read(); \
+  t = b'Comment\0made by make sheets from ' + sys.argv[2].encode() + b' (xschem print svg, rsvg-convert)'; \
+  c = struct.pack('>I', len(t)) + b'tEXt' + t + struct.pack('>I', zlib.crc32(b'tEXt' + t)); \
+  assert p[:8] == b'\x89PNG\r\n\x1a\n' and p[12:16] == b'IHDR'; open(f, 'wb').write(p[:33] + c + p[33:])
+sheets: $(patsubst %,docs/img/sch_%.png,$(SHEETS))
+docs/img/sch_%.png: cells/%.sch cells/%.sym xschemrc
+	@mkdir -p build/sheets docs/img $(HOME)/.xschem
+	@test -n "$(SHEET_PX_$*)" || { echo "no SHEET_PX_$* in the Makefile" >&2; exit 1; }
+	@rm -f build/sheets/$*.svg
+	xschem --rcfile xschemrc -q -x --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command 'xschem zoom_full; xschem print svg build/sheets/$*.svg $(SHEET_PX_$*)' $<
+	@test -s build/sheets/$*.svg || { echo "xschem wrote no build/sheets/$*.svg" >&2; exit 1; }
+	rsvg-convert -b white build/sheets/$*.svg -o $@
+	$(PYTHON) -c "$(PNG_NOTE)" $@ $<
 
 # Crossings, run once outside CI and recorded in docs/design-notes.md.
 crossings: netlist layout
