@@ -56,10 +56,11 @@ build/layout/roubiq_core.gds: layout/roubiq_core.tcl
 # own SVG export (xschem print svg, light colours, zoomed to the sheet's frame) into
 # build/sheets/, then Debian's rsvg-convert (librsvg2-bin) to PNG on white; a tEXt chunk
 # after the PNG header names the command. SHEET_PX_<cell> is the picture's size in
-# pixels, the frame's aspect ratio, so that 0.2 text is about 9 px high.
-SHEETS := pd_logic out_stage
+# pixels, in the frame's aspect ratio: 0.2 text 8 to 10 px high, each PNG under 400 kB.
+SHEETS := pd_logic out_stage cgm_bias
 SHEET_PX_pd_logic := 2700 1780
 SHEET_PX_out_stage := 3900 1757
+SHEET_PX_cgm_bias := 3520 1547
 PNG_NOTE = import sys, struct, zlib; f = sys.argv[1]; p = open(f, 'rb').read(); \
   t = b'Comment\0made by make sheets from ' + sys.argv[2].encode() + b' (xschem print svg, rsvg-convert)'; \
   c = struct.pack('>I', len(t)) + b'tEXt' + t + struct.pack('>I', zlib.crc32(b'tEXt' + t)); \
