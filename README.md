@@ -27,7 +27,8 @@ not met or not built).
 - `cells/` leaf cells as xschem schematics with symbols: zc_cfta (all five outputs, for
   the lone-cell bench) and its three variants zc_cfta_x1, _x2, _x3 (each builds only the
   outputs that the core reads), cgm_bias, out_stage, pd_logic (each device carries the
-  reason for its size beside it).
+  reason for its size beside it). cgm_bias, out_stage and pd_logic are drawn as
+  circuits; their pictures are docs/img/sch_<cell>.png (`make sheets`).
 - `spice/` the levels above them: roubiq_core (X1..X3, R, C1, C2) and roubiq (the macro).
 - `layout/` roubiq_core.tcl, the Magic script that draws the core, and the netlist that
   its LVS compares against.
@@ -101,6 +102,7 @@ for them), reads 273.385 uA on the extraction (met), in the same run.
     make netlist     # leaf netlists from the schematics into build/ (never committed)
     make layout      # the core's GDS from layout/roubiq_core.tcl into build/layout/
     make crossings   # the crossing corners, once, outside CI
+    make sheets      # pictures of the leaf sheets into docs/img/sch_<cell>.png
 
 `.ci/run` installs the Python packages, runs `make test`, prints signoff/pending and
 fails if a test fails or a sign-off verdict is FAIL or ERROR.

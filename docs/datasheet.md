@@ -169,7 +169,24 @@ bottom; each cell's rows above it.*
 
 ## Schematics
 
-The leaf cells are xschem schematics in cells/.
+The leaf cells are xschem schematics in cells/. Pictures of three of them, by `make
+sheets` (xschem's SVG export, then rsvg-convert):
+
+![cgm_bias](img/sch_cgm_bias.png)
+
+*cgm_bias: the constant-gm core with its cascoded PMOS mirror, the VCN and VCP
+generators and the outputs IB1..IB4 (top); the start-up and the BIAS_OK comparator
+(bottom).*
+
+![out_stage](img/sch_out_stage.png)
+
+*out_stage: IN, the class-AB input, the P and N mirror paths into LPOUT and R_L (top);
+the bias generator, the replica stacks and the power-down switches (bottom).*
+
+![pd_logic](img/sch_pd_logic.png)
+
+*pd_logic: the PD buffers (top) and CLAMP, BIAS_OK's rise delayed and gated with PDB
+(bottom).*
 
 ## The model
 

@@ -950,3 +950,56 @@ series the slowest, so single timings carry about 30 %):
   11:13 to 11:19 UTC): 6 min 32 s, both configurations with their faults; every
   figure as before but wake_settle and ready_after_settle, which moved by at most
   1.4 ns (fast_cold, 1.8398 to 1.8412 us).
+
+## Schematics redrawn (S6): bias, output stage, pd_logic
+cells/pd_logic.sch, cells/out_stage.sch and cells/cgm_bias.sch are drawn as circuits
+(design review, S6): supplies as rails at the top and bottom of each band, the signal
+from left to right (pd_logic: PD buffers above the CLAMP path; out_stage: IN, the
+class-AB input, the P and N mirror paths and R_L above the bias generator, replica
+stacks and PD switches; cgm_bias: core, mirror, VCN and VCP generators and IB1..IB4
+above the start-up and the BIAS_OK comparator), each mirror as its diode and copies on
+one gate line. lab_pin labels stand only for supplies (rails' ends, bodies away from a
+rail), bias lines (IBIAS, vgp, vb, vn, vp; PG, NG, VCP, VCN), switch controls (PD, PDB,
+SU, CMPB) and ports; every other net is a wire, and the named internal nets keep their
+names by a name tag on the wire (lab_wire), one per net. The kit symbols' own texts are
+hidden (hide_texts): the text beside each device gives its name, size and reason, the
+reasons of the first cut, shortened where they were long; the outputs MPO2..MPO4 and
+MPC2..MPC4 refer to MPO1 and MPC1. The symbols and their pin order are unchanged.
+cgm_bias's title named an MN11 that the sheet has no device of; it now names MN10, MN10B.
+
+Netlists: the plain netlists of `make netlist` before and after, sorted, continuation
+lines joined, comments left out:
+- pd_logic: no difference (the file is the same byte for byte).
+- out_stage: 36 lines, all units renamed by instance arrays: MN0_1, MN0_2 to MN0[1],
+  MN0[2]; likewise MNB2, MN1, MPB, MN2, MP3, MP2, MN3 (two units each) and MP4_1..MP4_10,
+  MN4_1..MN4_10 to MP4[1]..MP4[10], MN4[1]..MN4[10].
+- cgm_bias: 6 lines: M2A..M2D to M2[1]..M2[4], MN16A, MN16B to MN16[1], MN16[2].
+With the renames mapped back there is no difference, and the devices stand in the same
+order with the same nets and parameters (xschem wraps a few continuation lines at
+other places, as the names are longer). Each unit is still a device of its own, with
+its own mismatch draw. The names that benches, post scripts and the fault use (MN1A,
+M1, MN12S, MN7S, XRB, the op bench's list) are unchanged.
+
+Figures, before (the first-cut sheets, commit 64d1749) and after, `signoff sim
+signoff/roubiq.toml BENCH --corner tt`, 2026-12-25 13:23 to 14:00 UTC, the same to the
+last digit in every line the decks and post scripts print: bias: ref_bias_ua 6.87525,
+start_us 1.2252 / 1.1139 / 0.0000, startup_final_pa 2.978 / 2.977 / 4.343; cell:
+op_ivdd_ua 162.658, rb_ohm 9312.45, cell_gm_uas 46.6180, cell_loop_excess_rad 0.00792,
+cell_gm_vdd_pct 0.1118 and the rest; supply: i_active_ua 428.855, i_pd_ua 0.00693534,
+ref_step_mv 36.7994. Also the same: ac at tt with `--samples 2` (every figure of the
+corner and of both mismatch samples) and op at tt (op_hr_min_mv 114.04,
+floating_gates 0).
+
+Fault no_startup: tests/faults/no_startup.patch is remade against the new sheet (the
+PDB labels on the gates of MN12S and MN7S become VSS labels). On a copy with the patch
+applied, `make netlist` passes and `signoff sim signoff/roubiq.toml bias --corner tt`
+prints start_us 129.0000, 129.1000 and 40.0000 (bounds: the bias never settles), which
+fail bias_startup; the old patch on the old sheet printed the same.
+
+Pictures: `make sheets` writes docs/img/sch_pd_logic.png, sch_out_stage.png and
+sch_cgm_bias.png (xschem's SVG export, then rsvg-convert; 164, 351 and 371 kB). The
+first picture of cgm_bias was 418 kB at 3900 pixels wide, over the 400 kB limit:
+the PNG's size goes with its text, not its blank area (removing empty strips of the
+sheet saved under 5 %, black in place of the colours 1 %). Fix: the repeated output
+reasons shortened and the picture drawn at 3520 pixels (0.2 text about 8 px high):
+371 kB.
