@@ -10,7 +10,7 @@
 #   make crossings               the crossing corners, once, outside CI
 #   make datasheet RUN_NAME="..." the datasheet's plots and table from a sign-off run
 #                                (RUN, default build/signoff/roubiq) into docs/
-#   make sheets                  PNGs of the four zc_cfta sheets into docs/img/ (committed)
+#   make sheets                  PNG pictures of the seven leaf sheets into docs/img/ (committed)
 SHELL := /bin/bash
 CELLS   := zc_cfta zc_cfta_x1 zc_cfta_x2 zc_cfta_x3 cgm_bias out_stage pd_logic
 BENCH   ?= ac
@@ -79,18 +79,43 @@ build/model/roubiq.osdi: model/roubiq.va
 records: model
 	$(PYTHON) model/records.py
 
+# Pictures of the leaf sheets, docs/img/sch_<cell>.png, by `make sheets`: the wide
+# zc_cfta sheets (SHEETS_ZC) and the other three (SHEETS_BLOCKS) by two recipes below.
+# SHEETS_BLOCKS: xschem's
+# own SVG export (xschem print svg, light colours, zoomed to the sheet's frame) into
+# build/sheets/, then Debian's rsvg-convert (librsvg2-bin) to PNG on white; a tEXt chunk
+# after the PNG header names the command. SHEET_PX_<cell> is the picture's size in
+# pixels, in the frame's aspect ratio: 0.2 text 8 to 10 px high, each PNG under 400 kB.
+SHEETS_BLOCKS := pd_logic out_stage cgm_bias
+SHEETS_ZC := zc_cfta zc_cfta_x1 zc_cfta_x2 zc_cfta_x3
+SHEET_PX_pd_logic := 2700 1780
+SHEET_PX_out_stage := 3900 1757
+SHEET_PX_cgm_bias := 3520 1547
+PNG_NOTE = import sys, struct, zlib; f = sys.argv[1]; p = open(f, 'rb').read(); \
+  t = b'Comment\0made by make sheets from ' + sys.argv[2].encode() + b' (xschem print svg, rsvg-convert)'; \
+  c = struct.pack('>I', len(t)) + b'tEXt' + t + struct.pack('>I', zlib.crc32(b'tEXt' + t)); \
+  assert p[:8] == b'\x89PNG\r\n\x1a\n' and p[12:16] == b'IHDR'; open(f, 'wb').write(p[:33] + c + p[33:])
+sheets: $(patsubst %,docs/img/sch_%.png,$(SHEETS_BLOCKS) $(SHEETS_ZC))
+$(patsubst %,docs/img/sch_%.png,$(SHEETS_BLOCKS)): docs/img/sch_%.png: cells/%.sch cells/%.sym xschemrc
+	@mkdir -p build/sheets docs/img $(HOME)/.xschem
+	@test -n "$(SHEET_PX_$*)" || { echo "no SHEET_PX_$* in the Makefile" >&2; exit 1; }
+	@rm -f build/sheets/$*.svg
+	xschem --rcfile xschemrc -q -x --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	  --command 'xschem zoom_full; xschem print svg build/sheets/$*.svg $(SHEET_PX_$*)' $<
+	@test -s build/sheets/$*.svg || { echo "xschem wrote no build/sheets/$*.svg" >&2; exit 1; }
+	rsvg-convert -b white build/sheets/$*.svg -o $@
+	$(PYTHON) -c "$(PNG_NOTE)" $@ $<
+
 # Crossings, run once outside CI and recorded in docs/design-notes.md.
 crossings: netlist layout
 	signoff run signoff/crossings.toml --only spec --out build/signoff/crossings
 
-# PNGs of the four zc_cfta sheets, docs/img/sch_<cell>.png, made by `make sheets`: xschem's
-# own SVG export of the sheet (light colours, zoomed to fit 9000 x 2750), rendered by
+# SHEETS_ZC, the four zc_cfta sheets: xschem's own SVG export of the sheet (light
+# colours, zoomed to fit 9000 x 2750), rendered by
 # rsvg-convert (Debian's librsvg2-bin) and cut to 16 colours by ImageMagick's magick, which
 # writes as the picture's first line the command that made it. Each must stay under 400 kB.
-SHEETS := zc_cfta zc_cfta_x1 zc_cfta_x2 zc_cfta_x3
 XSCHEM_SVG := xschem --rcfile xschemrc -x --tcl 'set undo_type memory; set dark_colorscheme 0; set change_lw 0'
-sheets: $(patsubst %,docs/img/sch_%.png,$(SHEETS))
-docs/img/sch_%.png: cells/%.sch cells/%.sym xschemrc
+$(patsubst %,docs/img/sch_%.png,$(SHEETS_ZC)): docs/img/sch_%.png: cells/%.sch cells/%.sym xschemrc
 	@mkdir -p build/sheets docs/img $(HOME)/.xschem
 	@rm -f build/sheets/$*.svg
 	$(XSCHEM_SVG) --command 'xschem line_width 1.5; xschem zoom_full; xschem print svg $(CURDIR)/build/sheets/$*.svg 9000 2750; exit' \

@@ -172,8 +172,8 @@ bottom; each cell's rows above it.*
 The leaf cells are xschem schematics in cells/, each device with the reason for its
 size beside it; the levels above them (spice/roubiq_core.spice, spice/roubiq.spice) are
 SPICE. Each picture below is made by `make sheets` from the sheet of this revision
-(xschem's SVG export, rsvg-convert, ImageMagick); open the .sch in xschem to read the
-texts at full size.
+(xschem's SVG export and rsvg-convert; ImageMagick for the zc_cfta sheets); open the
+.sch in xschem to read the texts at full size.
 
 ![zc_cfta](img/sch_zc_cfta.png)
 
@@ -193,6 +193,22 @@ left out (make sheets, cells/zc_cfta_x1.sch).*
 ![zc_cfta_x3](img/sch_zc_cfta_x3.png)
 
 *zc_cfta_x3 (X3: ZC, XP1, XN1, XN2) (make sheets, cells/zc_cfta_x3.sch).*
+
+![cgm_bias](img/sch_cgm_bias.png)
+
+*cgm_bias: the constant-gm core with its cascoded PMOS mirror, the VCN and VCP
+generators and the outputs IB1..IB4 (top); the start-up and the BIAS_OK comparator
+(bottom).*
+
+![out_stage](img/sch_out_stage.png)
+
+*out_stage: IN, the class-AB input, the P and N mirror paths into LPOUT and R_L (top);
+the bias generator, the replica stacks and the power-down switches (bottom).*
+
+![pd_logic](img/sch_pd_logic.png)
+
+*pd_logic: the PD buffers (top) and CLAMP, BIAS_OK's rise delayed and gated with PDB
+(bottom).*
 
 ## The model
 
