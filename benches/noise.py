@@ -5,8 +5,9 @@ First a check that the models simulated make the thermal noise of res_high_po (k
 notes, SKY130: the combined models do; the copy under libs.ref is silent): for every
 size of res_high_po in $SIGNOFF_NETLIST, a lone copy of that size from a node to
 ground, fed 1 nA from a current source, gives its resistance (operating point) and its
-noise density at 100 kHz; the bench ends with an error unless every size makes
-0.9 to 1.1 times 4kTR at the corner's temperature (flicker noise at 1 nA is nothing).
+noise density at 100 kHz, against 4kTR at the corner's temperature (flicker noise at
+1 nA is nothing); the rows res_noise_min and res_noise_max hold every size to 0.9 to
+1.1 times 4kTR, so that a deck whose resistors are silent fails.
 Then the macro in benches/fixture.spice (PD low, VIN at REF from its 100 Ohm source,
 the operating point must show the macro on), .noise of v(LPOUT) - v(REF) against the
 input source, 20 points a decade from 100 Hz to 100 MHz, on the Sparse solver (kit
@@ -105,8 +106,6 @@ def main():
         print(f"{name}_noise_ratio = {ratio:.4f}")
     print(f"res_noise_ratio_min = {min(ratios):.4f}")
     print(f"res_noise_ratio_max = {max(ratios):.4f}")
-    if not all(0.9 <= r <= 1.1 for r in ratios):
-        die("a res_high_po does not make its thermal noise in the models simulated")
 
     # 2. The macro's noise at LPOUT. The spectra are the deck's first noise plot
     # (noise1); its totals (noise2) become the current plot.

@@ -114,7 +114,7 @@ BENCH` (no corners; 2026-12-25, 12:50 to 13:10 UTC): seq_bench 0 failures of 88 
 seq_reset 0 of 50 (both at most 0); flow_drc 0 violations (at most 0); flow_setup_slow
 8.3054 ns, flow_hold_slow 0.6716 ns, flow_setup_fast 9.3802 ns, flow_hold_fast
 0.2166 ns (each at least 0; slow ss 100 C 1.60 V, fast ff -40 C 1.95 V, 10 MHz, 5 %
-derate); 46 cells, reported only.
+derate); 46 cells (row flow_cells, at least 1).
 
 ## Commands
 

@@ -965,6 +965,15 @@ series the slowest, so single timings carry about 30 %):
   370 uV).
 - seq_model: ngspice 45 has no `pre_osdi` command in .spiceinit ("no such command");
   the model loads with `osdi FILE` there.
+- The first clean-clone CI run with these benches (2026-12-25, 14:02 to 14:09 UTC)
+  ended SIGNOFF FAIL on goals: a `[[goal]]` on flow.flow_cells found no such figure,
+  since a goal reads the rows' figures (spec.ROW) and flow_cells was in no row; and
+  signoff left the noise bench out ("not run, as no row uses them"), so the run had
+  no noise figures for the datasheet. Fix: flow_cells is a project row (at least 1:
+  the flow built a design), and the noise bench's resistor check is two project rows,
+  res_noise_min (at least 0.9) and res_noise_max (at most 1.1) at every corner, in
+  place of the bench's own stop; every other check of that run passed (spec 30 of
+  30, faults 5 of 5 with r_s_short caught, roubiq_core SIGNOFF PASS).
 
 ### Datasheet (docs/datasheet.py)
 - The first plot of the 40 mV spectrum took every point of thd.raw (2049: four periods
