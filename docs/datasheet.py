@@ -15,6 +15,7 @@ written into the captions and above the table, so that each figure names its run
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -292,16 +293,26 @@ def source(bench):
         return "schematic (lone zc_cfta on cgm_bias)"
     if bench == "model":
         return "model against the extracted core"
-    if bench in ("seq", "seqreset"):
-        return "RTL"
+    if bench == "seq":
+        return "RTL (Verilator)"
+    if bench == "reset":
+        return "RTL (Icarus Verilog)"
+    if bench == "seq_model":
+        return "RTL (Verilator) with the model"
     if bench == "flow":
-        return "routed layout (OpenROAD)"
-    return "see its bench"
+        return "routed layout (OpenROAD, OpenSTA)"
+    die(f"no source is written for bench {bench}")
+
+
+def no_corner_benches():
+    """Benches that signoff/roubiq.toml runs once, at no corner (no_corners)."""
+    conf = tomllib.loads((ROOT / "signoff/roubiq.toml").read_text())
+    return {b["name"] for b in conf.get("bench", []) if b.get("no_corners")}
 
 
 def table(run, values):
     rows, status = spec_rows(), run_status(run)
-    out = ["| row | what | limit | min | typ (tt) | max | over | from | status |",
+    out = ["| row | what | limit | min | typ (tt; each case) | max | over | from | status |",
            "|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         name = r["name"]
@@ -317,9 +328,11 @@ def table(run, values):
             typ = ""
             over = f"{len(nums)} mismatch samples at tt"
         else:
-            by = {w: v for w, v in got}
+            by = {}
+            for w, v in got:
+                by.setdefault(w, []).append(v)
             nums = [v for w, v in got]
-            typ = f"{by['tt']:g}" if "tt" in by else ""
+            typ = " / ".join(f"{v:g}" for v in by.get("tt", []))
             lo, hi = (f"{min(nums):g}", f"{max(nums):g}") if nums else ("", "")
             cs = [c for c in CORNERS if c in by]
             over = ("five corners" if len(cs) == 5 else ", ".join(cs)) if cs else \
@@ -327,9 +340,11 @@ def table(run, values):
             if len(got) > len(cs) and cs:
                 over += f" ({len(got)} cases)"
         bench = r["figure"].split(".")[0]
+        if bench in no_corner_benches():
+            over = "one run, at no corner"
         kind = "" if r["locked"] else " (project)"
         st = status.get(r.get("about", ""), "not in the run's table")
-        what = r.get("about", "").replace("|", "/")
+        what = r.get("about", "").replace("|", "\\|")
         out.append(f"| {name}{kind} | {what} | {limit(r)} | {lo} | {typ} | {hi} | {over} "
                    f"| {source(bench)} | {st} |")
     return "\n".join(out)
@@ -345,6 +360,12 @@ def main():
     values = run_values(run)
     made_by = f"python3 docs/datasheet.py, from {name}"
     stop = lp_response(spec, made_by)
+    gain = {}
+    for c in CORNERS:
+        g = figures(spec / "ac" / c / "post.log")
+        if "lp_gain_db" not in g:
+            die(f"the ac run at {c} printed no lp_gain_db")
+        gain[c] = g["lp_gain_db"]
     att = ", ".join(f"{v:.1f} dB at {fx / 1e6:g} MHz" for fx, v in stop["tt"].items())
     worst = {fx: max(stop[c][fx] for c in CORNERS) for fx in stop["tt"]}
     attw = ", ".join(f"{v:.1f} dB at {fx / 1e6:g} MHz" for fx, v in worst.items())
@@ -390,13 +411,20 @@ def main():
              f"schematics with estimated wire loads, the core from its extraction. "
              f"Rows marked (project) are the project's own, beyond the specification's "
              f"locked rows; stretch rows gate nothing.\n\n{table(run, values)}\n\n"
+             f"bias_startup has three cases at each corner: PD's release, and supply "
+             f"ramps of 1 us and 100 us with PD held low, counted from VDD reaching "
+             f"1.62 V; the 100 us ramp reads 0 because the bias has settled before VDD "
+             f"reaches 1.62 V.\n\n"
              f"Mismatch at tt ({n} samples): LP f0 {f0r[0]:.4f} to {f0r[1]:.4f} MHz, "
              f"Q {qr[0]:.4f} to {qr[1]:.4f}, LPOUT offset {offr[0]:.1f} to "
              f"{offr[1]:.1f} mV (sigma {offs:.1f} mV). Wake at its slowest corner, "
              f"{wc}: CLAMP falls {wcl:.2f} us after PD's release, LPOUT settles at "
-             f"{ws:.2f} us to {wfin:.2f} mV (the 40 mV input's step) and READY rises at "
+             f"{ws:.2f} us to {wfin:.2f} mV above REF (the 40 mV input's response with "
+             f"the output's offset), and READY rises at "
              f"{wrdy:.2f} us; between the release and READY, LPOUT stays between "
-             f"{exc[0]:.1f} and {exc[1]:.1f} mV from REF.\n\nLP stopband against its 1 kHz "
+             f"{exc[0]:.1f} and {exc[1]:.1f} mV from REF.\n\nPassband gain, LPOUT over VIN "
+             f"(bench ac, the fit's gain at DC): "
+             + ", ".join(f"{c} {gain[c]:.2f} dB" for c in CORNERS) + ".\n\nLP stopband against its 1 kHz "
              f"gain (bench ac): at tt {att}; the least attenuation of the five corners "
              f"{attw}. Above about 10 MHz the response leaves the second-order slope "
              f"(the cells' own poles and zeros).\n\n## Curves\n\n{figs}\n"

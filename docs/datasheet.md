@@ -91,71 +91,87 @@ from its known zero state. The specification's limit is LPOUT within 1 % of its 
 that. Use READY (or wait 10.3 us) before converting.
 
 <!-- results table: begin -->
-<!-- made by python3 docs/datasheet.py from a development composite of signoff sim runs (not a sign-off run); do not edit by hand -->
+<!-- made by python3 docs/datasheet.py from the sign-off run of .ci/run on a clean clone of commit 43bda01, 2026-12-25, 14:14 to 14:21 UTC; do not edit by hand -->
 
 ## Results
 
-From a development composite of signoff sim runs (not a sign-off run). min and max are over the five corners, or over the mismatch samples for a mismatch row; typ is tt. Status is as signoff printed it; "on the schematic" means that the bias, the output stage and pd_logic were simulated from their schematics with estimated wire loads, the core from its extraction. Rows marked (project) are the project's own, beyond the specification's locked rows; stretch rows gate nothing.
+From the sign-off run of .ci/run on a clean clone of commit 43bda01, 2026-12-25, 14:14 to 14:21 UTC. min and max are over the five corners, or over the mismatch samples for a mismatch row; typ is tt. Status is as signoff printed it; "on the schematic" means that the bias, the output stage and pd_logic were simulated from their schematics with estimated wire loads, the core from its extraction. Rows marked (project) are the project's own, beyond the specification's locked rows; stretch rows gate nothing.
 
-| row | what | limit | min | typ (tt) | max | over | from | status |
+| row | what | limit | min | typ (tt; each case) | max | over | from | status |
 |---|---|---|---|---|---|---|---|---|
-| lp_f0 | LP natural frequency fitted to the AC response at LPOUT, on the extracted core | 0.7 to 1.3 MHz | 0.93916 | 0.93916 | 0.93916 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
-| lp_f0_stretch | LP natural frequency, stretch window | 0.85 to 1.15 MHz | 0.93916 | 0.93916 | 0.93916 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic (stretch) |
-| lp_q | LP quality factor fitted to the AC response at LPOUT | 0.6 to 0.81 | 0.70341 | 0.70341 | 0.70341 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
-| lp_q_mismatch | LP quality factor over the mismatch run at typical; every sample holds | 0.6 to 0.81 | 0.68319 |  | 0.71731 | 6 mismatch samples at tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
-| lp_thd | LPOUT THD for a 100 kHz, 40 mV peak input, from a coherent FFT | at most -40 dBc | -59.17 | -59.17 | -59.17 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
-| lp_thd_stretch | LPOUT THD, stretch limit | at most -46 dBc | -59.17 | -59.17 | -59.17 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic (stretch) |
-| i_active | VDD current while filtering, averaged over a transient | at most 500 uA |  |  |  |  | extracted core; bias, output stage, pd_logic from schematics | not in the run's table |
-| i_pd | VDD current with PD high, averaged over a transient | at most 1 uA |  |  |  |  | extracted core; bias, output stage, pd_logic from schematics | not in the run's table |
-| wake_settle | PD release to LPOUT within 1 % of its step with a 40 mV DC input, bias start-up included | at most 10 us | 3.7807 |  | 3.7807 | slow_hot | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
-| ready_after_settle | time of READY's rise minus the settling time of wake_settle | at least 0 us | 6.3477 |  | 6.3477 | slow_hot | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
-| bias_startup | PD release (from the release) and supply ramp (from VDD reaching 1.62 V) to the bias current within 1 % of its final value; a bias that never settles prints the time to the end of the run, which fails | at most 10 us |  |  |  |  | schematic (cgm_bias and pd_logic) | not in the run's table |
-| cf_stability | least phase margin of the three current-follower loops, in the full circuit | at least 45 deg |  |  |  |  | extracted core; bias, output stage, pd_logic from schematics | not in the run's table |
-| analytic_f0 | largest /f0 error/ of the LP, BP, HP, BS and AP responses against equations (6a-c), gm and current gains from a lone ZC-CFTA bench | at most 5 % | 4.4454 | 4.4454 | 4.4454 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
-| analytic_q | largest /Q error/ of the LP, BP, HP, BS and AP responses against equations (6a-c), gm and current gains from a lone ZC-CFTA bench | at most 5 % | 3.0212 | 3.0212 | 3.0212 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
-| model_f0 | /f0 error/ of the Verilog-A model, with this corner's parameters, against the transistors | at most 5 % |  |  |  |  | model against the extracted core | not in the run's table |
+| lp_f0 | LP natural frequency fitted to the AC response at LPOUT, on the extracted core | 0.7 to 1.3 MHz | 0.71073 | 0.93916 | 1.27955 | five corners | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| lp_f0_stretch | LP natural frequency, stretch window | 0.85 to 1.15 MHz | 0.71073 | 0.93916 | 1.27955 | five corners | extracted core; bias, output stage, pd_logic from schematics | missed on the schematic (stretch) |
+| lp_q | LP quality factor fitted to the AC response at LPOUT | 0.6 to 0.81 | 0.68692 | 0.70341 | 0.71277 | five corners | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| lp_q_mismatch | LP quality factor over the mismatch run at typical; every sample holds | 0.6 to 0.81 | 0.66564 |  | 0.75182 | 50 mismatch samples at tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| lp_thd | LPOUT THD for a 100 kHz, 40 mV peak input, from a coherent FFT | at most -40 dBc | -59.17 | -59.17 | -52.69 | five corners | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| lp_thd_stretch | LPOUT THD, stretch limit | at most -46 dBc | -59.17 | -59.17 | -52.69 | five corners | extracted core; bias, output stage, pd_logic from schematics | met on the schematic (stretch) |
+| i_active | VDD current while filtering, averaged over a transient | at most 500 uA | 428.855 | 428.855 | 428.855 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| i_pd | VDD current with PD high, averaged over a transient | at most 1 uA | 0.00693534 | 0.00693534 | 0.00693534 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| wake_settle | PD release to LPOUT within 1 % of its step with a 40 mV DC input, bias start-up included | at most 10 us | 1.8412 | 2.5473 | 3.7807 | five corners | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| ready_after_settle | time of READY's rise minus the settling time of wake_settle | at least 0 us | 6.3477 | 7.5812 | 8.2873 | five corners | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| bias_startup | PD release (from the release) and supply ramp (from VDD reaching 1.62 V) to the bias current within 1 % of its final value; a bias that never settles prints the time to the end of the run, which fails | at most 10 us | 0 | 1.2252 / 1.1139 / 0 | 1.7814 | five corners (15 cases) | schematic (cgm_bias and pd_logic) | met on the schematic |
+| cf_stability | least phase margin of the three current-follower loops, in the full circuit | at least 45 deg | 62.849 | 63.309 | 68.339 | five corners | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| analytic_f0 | largest \|f0 error\| of the LP, BP, HP, BS and AP responses against equations (6a-c), gm and current gains from a lone ZC-CFTA bench | at most 5 % | 2.9075 | 4.4454 | 4.5028 | five corners | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| analytic_q | largest \|Q error\| of the LP, BP, HP, BS and AP responses against equations (6a-c), gm and current gains from a lone ZC-CFTA bench | at most 5 % | 2.8495 | 3.0212 | 3.6197 | five corners | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| model_f0 | \|f0 error\| of the Verilog-A model, with this corner's parameters, against the transistors | at most 5 % | 2.8441 | 4.6521 | 4.7123 | five corners | model against the extracted core | met on the schematic |
 | lp_f0_tt (project) | LP f0 at typical, first cut | 0.7 to 1.3 MHz | 0.93916 | 0.93916 | 0.93916 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
-| seq_bench (project) | failed checks of wake_seq's own bench over 8 random power-up states | at most 0 |  |  |  |  | RTL | not in the run's table |
-| loop_excess (project) | excess phase at 0.96 MHz of one filter loop (two OTAs and two followers) from the lone ZC-CFTA bench; second review, case 2 | at most 0.02 rad |  |  |  |  | schematic (lone zc_cfta on cgm_bias) | not in the run's table |
-| gm_vdd (project) | change of the lone ZC-CFTA's Gm from VDD 1.62 V to 1.98 V (finding R11) | -0.2 to 0.2 % |  |  |  |  | schematic (lone zc_cfta on cgm_bias) | not in the run's table |
-| z1_offset (project) | sigma of Z1's DC offset from REF (X1's OTA input) over the mismatch run | at most 20 mV |  | 9.94694 |  | sigma of 50 samples at tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
-| z2_offset (project) | sigma of Z2's DC offset from REF (X2's OTA input) over the mismatch run | at most 20 mV |  | 9.88069 |  | sigma of 50 samples at tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
-| z3_offset (project) | sigma of Z3's DC offset from REF (X3's OTA input) over the mismatch run | at most 20 mV |  | 11.4359 |  | sigma of 50 samples at tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
-| out_class_a (project) | output stage: the lesser input-side current less the 40 mV input's signal current, every mismatch sample | at least 0 uA | 1.72383 |  | 2.73343 | 6 mismatch samples at tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
-| op_headroom (project) | least Vds - Vdsat of the macro's current sources, cascodes and amplifying devices at its operating point (findings R5) | at least 90 mV |  |  |  |  | extracted core; bias, output stage, pd_logic from schematics | not in the run's table |
-| floating_gates (project) | MOSFET gates of the macro that reach no drain, source, resistor or driven pin (finding R6) | at most 0 |  |  |  |  | extracted core; bias, output stage, pd_logic from schematics | not in the run's table |
+| seq_bench (project) | failed checks of wake_seq's own bench over 8 random power-up states | at most 0 | 0 | 0 | 0 | one run, at no corner | RTL (Verilator) | met |
+| seq_model (project) | failed checks of wake_seq around the Verilog-A model: READY only after the model's LPOUT has settled, PD released at random clock phases | at most 0 | 0 | 0 | 0 | one run, at no corner | RTL (Verilator) with the model | met |
+| seq_reset (project) | failed checks of wake_seq's reset test under Icarus (flops at x) over 10 power-up orders of por, pd and clk (its eleventh, a listed miss, apart) | at most 0 | 0 | 0 | 0 | one run, at no corner | RTL (Icarus Verilog) | met |
+| flow_drc (project) | wake_seq's routed design: the detailed router's DRC violations plus the platform's KLayout DRC items on its GDS | at most 0 | 0 | 0 | 0 | one run, at no corner | routed layout (OpenROAD, OpenSTA) | met |
+| flow_setup_slow (project) | wake_seq's worst setup slack, routed, OpenSTA at the slow Liberty (ss 100 C 1.60 V), 10 MHz clock, 5 % derate | at least 0 ns | 8.3054 | 8.3054 | 8.3054 | one run, at no corner | routed layout (OpenROAD, OpenSTA) | met |
+| flow_hold_slow (project) | wake_seq's worst hold slack, routed, OpenSTA at the slow Liberty (ss 100 C 1.60 V), 5 % derate | at least 0 ns | 0.6716 | 0.6716 | 0.6716 | one run, at no corner | routed layout (OpenROAD, OpenSTA) | met |
+| flow_setup_fast (project) | wake_seq's worst setup slack, routed, OpenSTA at the fast Liberty (ff -40 C 1.95 V), 10 MHz clock, 5 % derate | at least 0 ns | 9.3802 | 9.3802 | 9.3802 | one run, at no corner | routed layout (OpenROAD, OpenSTA) | met |
+| flow_hold_fast (project) | wake_seq's worst hold slack, routed, OpenSTA at the fast Liberty (ff -40 C 1.95 V), 5 % derate | at least 0 ns | 0.2166 | 0.2166 | 0.2166 | one run, at no corner | routed layout (OpenROAD, OpenSTA) | met |
+| flow_cells (project) | cells of wake_seq's routed netlist, fill and tap cells left out (reported; at least one: the flow built the design) | at least 1 | 46 | 46 | 46 | one run, at no corner | routed layout (OpenROAD, OpenSTA) | met |
+| res_noise_min (project) | least ratio, over the res_high_po sizes of the simulated netlist, of a lone copy's noise density to 4kTR: the models simulated make the resistors' thermal noise (kit notes), under the noise bench's figures | at least 0.9 | 1 | 1 | 1 | five corners | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| res_noise_max (project) | greatest ratio, over the res_high_po sizes of the simulated netlist, of a lone copy's noise density to 4kTR | at most 1.1 | 1 | 1 | 1 | five corners | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| loop_excess (project) | excess phase at 0.96 MHz of one filter loop (two OTAs and two followers) from the lone ZC-CFTA bench; second review, case 2 | at most 0.02 rad | -0.00685 | 0.00792 | 0.01758 | five corners | schematic (lone zc_cfta on cgm_bias) | met on the schematic |
+| gm_vdd (project) | change of the lone ZC-CFTA's Gm from VDD 1.62 V to 1.98 V (finding R11) | -0.2 to 0.2 % | 0.1118 | 0.1118 | 0.1118 | tt | schematic (lone zc_cfta on cgm_bias) | met on the schematic |
+| z1_offset (project) | sigma of Z1's DC offset from REF (X1's OTA input) over the mismatch run | at most 20 mV |  | 10.0885 |  | sigma of 50 samples at tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| z2_offset (project) | sigma of Z2's DC offset from REF (X2's OTA input) over the mismatch run | at most 20 mV |  | 12.8014 |  | sigma of 50 samples at tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| z3_offset (project) | sigma of Z3's DC offset from REF (X3's OTA input) over the mismatch run | at most 20 mV |  | 10.3642 |  | sigma of 50 samples at tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| out_class_a (project) | output stage: the lesser input-side current less the 40 mV input's signal current, every mismatch sample | at least 0 uA | 1.33214 |  | 3.16915 | 50 mismatch samples at tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| op_headroom (project) | least Vds - Vdsat of the macro's current sources, cascodes and amplifying devices at its operating point (findings R5) | at least 90 mV | 91.61 |  | 99.8 | slow_cold, slow_hot | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
+| floating_gates (project) | MOSFET gates of the macro that reach no drain, source, resistor or driven pin (finding R6) | at most 0 | 0 | 0 | 0 | tt | extracted core; bias, output stage, pd_logic from schematics | met on the schematic |
 
-Mismatch at tt (6 samples): LP f0 0.9240 to 0.9675 MHz, Q 0.6832 to 0.7173, LPOUT offset -19.0 to 20.2 mV (sigma 15.1 mV). Wake at its slowest corner, slow_hot: CLAMP falls 2.38 us after PD's release, LPOUT settles at 3.78 us to 34.94 mV (the 40 mV input's step) and READY rises at 10.13 us; between the release and READY, LPOUT stays between -63.7 and 35.8 mV from REF.
+bias_startup has three cases at each corner: PD's release, and supply ramps of 1 us and 100 us with PD held low, counted from VDD reaching 1.62 V; the 100 us ramp reads 0 because the bias has settled before VDD reaches 1.62 V.
+
+Mismatch at tt (50 samples): LP f0 0.9153 to 0.9798 MHz, Q 0.6656 to 0.7518, LPOUT offset -38.1 to 35.4 mV (sigma 15.5 mV). Wake at its slowest corner, slow_hot: CLAMP falls 2.38 us after PD's release, LPOUT settles at 3.78 us to 34.94 mV above REF (the 40 mV input's response with the output's offset), and READY rises at 10.13 us; between the release and READY, LPOUT stays between -63.7 and 35.8 mV from REF.
+
+Passband gain, LPOUT over VIN (bench ac, the fit's gain at DC): tt -0.34 dB, slow_cold -0.42 dB, fast_hot -0.28 dB, slow_hot -0.27 dB, fast_cold -0.31 dB.
+
+LP stopband against its 1 kHz gain (bench ac): at tt -13.0 dB at 2 MHz, -27.4 dB at 5 MHz, -36.1 dB at 10 MHz, -42.8 dB at 20 MHz, -48.1 dB at 50 MHz; the least attenuation of the five corners -8.4 dB at 2 MHz, -22.9 dB at 5 MHz, -32.8 dB at 10 MHz, -40.1 dB at 20 MHz, -48.1 dB at 50 MHz. Above about 10 MHz the response leaves the second-order slope (the cells' own poles and zeros).
 
 ## Curves
 
 ![LP response](img/lp_response.png)
 
-*LP response, LPOUT - REF over the input source (AC 1 behind 100 Ohm), at the five corners (bench ac). Run: a development composite of signoff sim runs (not a sign-off run).*
+*LP response, LPOUT - REF over the input source (AC 1 behind 100 Ohm), at the five corners (bench ac). Run: the sign-off run of .ci/run on a clean clone of commit 43bda01, 2026-12-25, 14:14 to 14:21 UTC.*
 
 ![The five outputs at tt (bench analytic)](img/outputs_tt.png)
 
-*The five outputs at tt (bench analytic): LP at LPOUT in V/V; HP, BP (IBP1), BS and AP as currents out of their pins into REF, over Gm1. Run: a development composite of signoff sim runs (not a sign-off run).*
+*The five outputs at tt (bench analytic): LP at LPOUT in V/V; HP, BP (IBP1), BS and AP as currents out of their pins into REF, over Gm1. Run: the sign-off run of .ci/run on a clean clone of commit 43bda01, 2026-12-25, 14:14 to 14:21 UTC.*
 
 ![LP f0](img/mismatch_tt.png)
 
-*LP f0, Q and LPOUT's DC offset over the 6 mismatch samples at tt (bench ac; red lines: the limits of lp_f0 and lp_q). Run: a development composite of signoff sim runs (not a sign-off run).*
+*LP f0, Q and LPOUT's DC offset over the 50 mismatch samples at tt (bench ac; red lines: the limits of lp_f0 and lp_q). Run: the sign-off run of .ci/run on a clean clone of commit 43bda01, 2026-12-25, 14:14 to 14:21 UTC.*
 
-![THD of LPOUT against the input amplitude at 100 kHz](img/thd_amplitude.png)
+![Left](img/thd_amplitude.png)
 
-*THD of LPOUT against the input amplitude at 100 kHz: the Verilog-A model at tt with the parameters of model/roubiq_params.csv (make records), not the transistors; a transistor sweep is too long for CI. Its third-order term comes from the OTA's DC transfer; the second harmonic of the output stage is not in the model. Run: a development composite of signoff sim runs (not a sign-off run).*
+*Left: THD of LPOUT against the input amplitude at 100 kHz, from the Verilog-A model at tt with the tt row of model/roubiq_params.csv (make records), not from the transistors, whose sweep is too long for CI; squares: the transistors' THD at 40 mV at each corner (bench thd; red line the -40 dBc limit, orange the -46 dBc stretch). The model holds only OTA1's third-order term, from the OTA's DC transfer, so it reads lower than the transistors, whose output stage adds a second harmonic. Right: the model's LPOUT spectrum for 40 mV peak, 64 periods (make records). Run: the sign-off run of .ci/run on a clean clone of commit 43bda01, 2026-12-25, 14:14 to 14:21 UTC.*
 
 ![LPOUT spectrum for 40 mV peak at 100 kHz](img/spectrum_tt.png)
 
-*LPOUT spectrum for 40 mV peak at 100 kHz, transistors at tt (bench thd: 4 periods, 2048 samples, no window). Run: a development composite of signoff sim runs (not a sign-off run).*
+*LPOUT spectrum for 40 mV peak at 100 kHz, transistors at tt (bench thd: 4 periods, 2048 samples, no window). Run: the sign-off run of .ci/run on a clean clone of commit 43bda01, 2026-12-25, 14:14 to 14:21 UTC.*
 
 ![Wake-up at the slowest corner](img/wake.png)
 
-*Wake-up at the slowest corner, slow_hot (bench wake): PD, BIAS_OK, CLAMP, READY (each scaled to its own swing) and LPOUT - REF, 40 mV DC input. Run: a development composite of signoff sim runs (not a sign-off run).*
+*Wake-up at the slowest corner, slow_hot (bench wake): PD, BIAS_OK, CLAMP, READY (each scaled to its own swing) and LPOUT - REF, 40 mV DC input. Run: the sign-off run of .ci/run on a clean clone of commit 43bda01, 2026-12-25, 14:14 to 14:21 UTC.*
 
 ![Output and input-referred noise density at tt](img/noise_tt.png)
 
-*Output and input-referred noise density at tt, PD low, input at REF behind 100 Ohm (bench noise, ngspice .noise), and the output's rms from 1 kHz up to each frequency. Run: a development composite of signoff sim runs (not a sign-off run).*
+*Output and input-referred noise density at tt, PD low, input at REF behind 100 Ohm (bench noise, ngspice .noise), and the output's rms from 1 kHz up to each frequency. Run: the sign-off run of .ci/run on a clean clone of commit 43bda01, 2026-12-25, 14:14 to 14:21 UTC.*
 <!-- results table: end -->
 
 ## Layout
