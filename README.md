@@ -59,23 +59,23 @@ schematics).
 
 ## Results
 
-Every figure below is from the sign-off run inside `.ci/run` on a clean clone, on
-2026-12-25 (11:13 to 11:19 UTC, 8 cores, 6 min 32 s, after the benches went to one
-operating point a run and the wake bench to ngspice's default chgtol; wake_settle and
-ready_after_settle moved by at most 1.4 ns from the run before, every other figure is
-the same). The filter core is the drawn one:
-its capacitance-only extraction is simulated in every bench of the macro (DRC, LVS,
-extraction and the planted layout fault pass in signoff/roubiq_core.toml, which ends
-`SIGNOFF PASS`; core area 210,480 um^2, reported only). The bias, the output stage and
-pd_logic are simulated from their schematics with estimated wire loads, which is why
-signoff's status reads "on the schematic". Verdict of the macro's configuration:
-`SIGNOFF OPEN` (not signed off): every failure is on signoff/pending. Every locked row
-is met at every corner but model_f0, whose model is not built yet. The table was
-written by `python3 docs/results_table.py` from that run's spec/values.csv and
-spec/table.md; a cell with several figures holds one per case of the bench (bias: PD
-release, 1 us ramp, 100 us ramp; the 100 us ramp reads 0.0 because the bias has
-settled before VDD reaches 1.62 V); the mismatch rows give the range, or the
-statistic, over the 50 samples. Stretch rows gate nothing.
+Every figure below is from the sign-off run inside `.ci/run` on a clean clone of commit
+43bda01, on 2026-12-25 (14:14 to 14:21 UTC, 8 cores, 6 min 56 s). The filter core is the
+drawn one: its capacitance-only extraction is simulated in every bench of the macro
+(DRC, LVS, extraction and the planted layout fault pass in signoff/roubiq_core.toml,
+which ends `SIGNOFF PASS`; core area 210,480 um^2, reported only). The bias, the output
+stage and pd_logic are simulated from their schematics with estimated wire loads, which
+is why signoff's status reads "on the schematic". Verdict of the macro's configuration:
+`SIGNOFF PASS`, with its five planted faults caught (no_startup, pd_held_inside,
+r_s_short, count_99, ready_ungated). Every locked row is met at every corner; the
+stretch f0 window is missed (stretch rows gate nothing), and signoff/pending lists the
+budgets and cases of the project's own that are not met. The table was written by
+`python3 docs/results_table.py` from that run's spec/values.csv and spec/table.md; a
+cell with several figures holds one per case of the bench (bias: PD release, 1 us
+ramp, 100 us ramp; the 100 us ramp reads 0.0 because the bias has settled before VDD
+reaches 1.62 V); the mismatch rows give the range, or the statistic, over the 50
+samples; the benches of wake_seq and the model bench around it run once, at no corner,
+and show their figure under tt. The datasheet has the same run's curves.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|
@@ -93,9 +93,19 @@ statistic, over the 50 samples. Stretch rows gate nothing.
 | cf_stability | at least 45 deg | 63.309 | 68.339 | 62.849 | 64.27 | 63.533 | met on the schematic |
 | analytic_f0 | at most 5 % | 4.4454 | 4.0242 | 4.2342 | 4.5028 | 2.9075 | met on the schematic |
 | analytic_q | at most 5 % | 3.0212 | 3.2987 | 3.0905 | 3.6197 | 2.8495 | met on the schematic |
-| model_f0 | at most 5 % |  |  |  |  |  | not measured |
+| model_f0 | at most 5 % | 4.6521 | 4.1946 | 4.3248 | 4.7123 | 2.8441 | met on the schematic |
 | lp_f0_tt | 0.7 to 1.3 MHz | 0.93916 |  |  |  |  | met on the schematic |
 | seq_bench | at most 0 | 0.0 |  |  |  |  | met |
+| seq_model | at most 0 | 0.0 |  |  |  |  | met |
+| seq_reset | at most 0 | 0.0 |  |  |  |  | met |
+| flow_drc | at most 0 | 0.0 |  |  |  |  | met |
+| flow_setup_slow | at least 0 ns | 8.3054 |  |  |  |  | met |
+| flow_hold_slow | at least 0 ns | 0.6716 |  |  |  |  | met |
+| flow_setup_fast | at least 0 ns | 9.3802 |  |  |  |  | met |
+| flow_hold_fast | at least 0 ns | 0.2166 |  |  |  |  | met |
+| flow_cells | at least 1 | 46.0 |  |  |  |  | met |
+| res_noise_min | at least 0.9 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | met on the schematic |
+| res_noise_max | at most 1.1 | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 | met on the schematic |
 | loop_excess | at most 0.02 rad | 0.00792 | 0.00511 | 0.01055 | -0.00685 | 0.01758 | met on the schematic |
 | gm_vdd | -0.2 to 0.2 % | 0.1118 |  |  |  |  | met on the schematic |
 | z1_offset | at most 20 mV | sigma 10.0885 over 50 samples at tt |  |  |  |  | met on the schematic |
@@ -107,14 +117,6 @@ statistic, over the 50 samples. Stretch rows gate nothing.
 
 The core's own row, core_iq (the three cells' current at tt, the architecture's 275 uA
 for them), reads 273.385 uA on the extraction (met), in the same run.
-
-wake_seq's reset test and flow came after that run, and so did seq_bench's window of
-10.1 to 10.3 us (it was 10.0). Their rows, each from `signoff sim signoff/roubiq.toml
-BENCH` (no corners; 2026-12-25, 12:50 to 13:10 UTC): seq_bench 0 failures of 88 checks,
-seq_reset 0 of 50 (both at most 0); flow_drc 0 violations (at most 0); flow_setup_slow
-8.3054 ns, flow_hold_slow 0.6716 ns, flow_setup_fast 9.3802 ns, flow_hold_fast
-0.2166 ns (each at least 0; slow ss 100 C 1.60 V, fast ff -40 C 1.95 V, 10 MHz, 5 %
-derate); 46 cells (row flow_cells, at least 1).
 
 ## Commands
 

@@ -975,6 +975,14 @@ series the slowest, so single timings carry about 30 %):
   place of the bench's own stop; every other check of that run passed (spec 30 of
   30, faults 5 of 5 with r_s_short caught, roubiq_core SIGNOFF PASS).
 
+### Sign-off run with the model, the sequencer's benches and the noise bench
+The whole of `.ci/run` on a clean clone of commit 43bda01 (empty HOME, CI=true,
+2026-12-25, 14:14 to 14:21 UTC, 8 cores): 6 min 56 s; pytest 28 passed;
+roubiq_core SIGNOFF PASS; roubiq SIGNOFF PASS (spec 33 of 33 items, 214 s; faults 5 of
+5, 122 s: no_startup, pd_held_inside, r_s_short, count_99, ready_ungated caught). The
+new benches' own times at one corner (signoff sim, one at a time): model 17 to 19 s,
+noise 24 s, seq_model 2 s, reset 2 s, flow 68 to 79 s.
+
 ### Datasheet (docs/datasheet.py)
 - The first plot of the 40 mV spectrum took every point of thd.raw (2049: four periods
   and one more sample) at the sample rate of the whole span, so no bin fell on a
