@@ -360,6 +360,14 @@ def main():
     values = run_values(run)
     made_by = f"python3 docs/datasheet.py, from {name}"
     stop = lp_response(spec, made_by)
+    nz = {}
+    for c in CORNERS:
+        g = figures(spec / "noise" / c / "command.log")
+        keys = ("noise_out_100k_nv", "noise_out_uv", "noise_in_100k_nv", "noise_in_uv")
+        if any(k not in g for k in keys):
+            die(f"the noise run at {c} printed no {', '.join(k for k in keys if k not in g)}")
+        nz[c] = g
+    snr = 20 * np.log10(40e-3 / np.sqrt(2) / (nz["tt"]["noise_in_uv"] * 1e-6))
     gain = {}
     for c in CORNERS:
         g = figures(spec / "ac" / c / "post.log")
@@ -424,7 +432,20 @@ def main():
              f"{wrdy:.2f} us; between the release and READY, LPOUT stays between "
              f"{exc[0]:.1f} and {exc[1]:.1f} mV from REF.\n\nPassband gain, LPOUT over VIN "
              f"(bench ac, the fit's gain at DC): "
-             + ", ".join(f"{c} {gain[c]:.2f} dB" for c in CORNERS) + ".\n\nLP stopband against its 1 kHz "
+             + ", ".join(f"{c} {gain[c]:.2f} dB" for c in CORNERS) + ".\n\n"
+             f"Noise (bench noise, .noise with PD low and the input at REF behind 100 Ohm): "
+             f"at tt LPOUT {nz['tt']['noise_out_100k_nv']:.0f} nV/sqrt(Hz) at 100 kHz and "
+             f"{nz['tt']['noise_out_uv']:.0f} uV rms from 1 kHz to 1 MHz, input-referred "
+             f"{nz['tt']['noise_in_100k_nv']:.0f} nV/sqrt(Hz) and "
+             f"{nz['tt']['noise_in_uv']:.0f} uV rms; over the five corners LPOUT "
+             f"{min(v['noise_out_uv'] for v in nz.values()):.0f} to "
+             f"{max(v['noise_out_uv'] for v in nz.values()):.0f} uV rms and input-referred "
+             f"{min(v['noise_in_uv'] for v in nz.values()):.0f} to "
+             f"{max(v['noise_in_uv'] for v in nz.values()):.0f} uV rms (1 kHz to 1 MHz). "
+             f"Every res_high_po size of the simulated netlist makes its thermal noise "
+             f"in the models simulated (rows res_noise_min and res_noise_max). The 40 mV "
+             f"test tone (28.3 mV rms) stands {snr:.1f} dB over the "
+             f"input-referred noise at tt.\n\nLP stopband against its 1 kHz "
              f"gain (bench ac): at tt {att}; the least attenuation of the five corners "
              f"{attw}. Above about 10 MHz the response leaves the second-order slope "
              f"(the cells' own poles and zeros).\n\n## Curves\n\n{figs}\n"

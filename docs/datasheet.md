@@ -141,6 +141,8 @@ Mismatch at tt (50 samples): LP f0 0.9153 to 0.9798 MHz, Q 0.6656 to 0.7518, LPO
 
 Passband gain, LPOUT over VIN (bench ac, the fit's gain at DC): tt -0.34 dB, slow_cold -0.42 dB, fast_hot -0.28 dB, slow_hot -0.27 dB, fast_cold -0.31 dB.
 
+Noise (bench noise, .noise with PD low and the input at REF behind 100 Ohm): at tt LPOUT 411 nV/sqrt(Hz) at 100 kHz and 370 uV rms from 1 kHz to 1 MHz, input-referred 427 nV/sqrt(Hz) and 413 uV rms; over the five corners LPOUT 323 to 428 uV rms and input-referred 343 to 521 uV rms (1 kHz to 1 MHz). Every res_high_po size of the simulated netlist makes its thermal noise in the models simulated (rows res_noise_min and res_noise_max). The 40 mV test tone (28.3 mV rms) stands 36.7 dB over the input-referred noise at tt.
+
 LP stopband against its 1 kHz gain (bench ac): at tt -13.0 dB at 2 MHz, -27.4 dB at 5 MHz, -36.1 dB at 10 MHz, -42.8 dB at 20 MHz, -48.1 dB at 50 MHz; the least attenuation of the five corners -8.4 dB at 2 MHz, -22.9 dB at 5 MHz, -32.8 dB at 10 MHz, -40.1 dB at 20 MHz, -48.1 dB at 50 MHz. Above about 10 MHz the response leaves the second-order slope (the cells' own poles and zeros).
 
 ## Curves
