@@ -77,7 +77,7 @@ def lp_response(spec, made_by):
         a2.semilogx(f, np.degrees(np.unwrap(np.angle(h))), color=COLOURS[c], lw=1)
     a1.set_ylim(-80, 5)
     a1.set_ylabel("|LPOUT / VIN| (dB)")
-    a1.axhline(-3, color="0.7", lw=0.5)
+    a1.axhline(-3, color="0.7", lw=0.5, label="-3 dB")
     a1.legend(fontsize=8)
     a1.grid(True, which="both", lw=0.3)
     a2.set_ylabel("phase (deg)")
@@ -103,7 +103,8 @@ def five_outputs(spec, made_by):
         a2.semilogx(f, 20 * np.log10(np.abs(p[name]) / gm1), color=col,
                     label=name.upper(), lw=1)
     a2.set_ylim(-60, 10)
-    a2.set_title("current outputs over Gm1 (the BS output at 1 kHz)", fontsize=9)
+    a2.set_title("current outputs / (Gm1 * VIN)", fontsize=9)
+    a2.set_ylabel("dB")
     a2.set_xlabel("frequency (Hz)")
     a2.legend(fontsize=8)
     a2.grid(True, which="both", lw=0.3)
@@ -115,12 +116,13 @@ def mismatch(spec, made_by):
                   key=lambda d: int(d.name.rsplit("_", 1)[1]))
     if not runs:
         die(f"no mismatch samples under {spec / 'ac'}")
-    f0, q, off = [], [], []
+    f0, q, off, gain = [], [], [], []
     for d in runs:
         post, run = figures(d / "post.log"), figures(d / "run.log")
         try:
             f0.append(post["lp_f0_mhz"])
             q.append(post["lp_q"])
+            gain.append(post["lp_gain_db"])
             off.append(run["lpout_off_mv"])
         except KeyError as e:
             die(f"{d} has no {e.args[0]}")
@@ -133,12 +135,13 @@ def mismatch(spec, made_by):
         if lim:
             for x in lim:
                 a.axvline(x, color="tab:red", lw=1)
-        a.set_title(f"mean {np.mean(data):.4g}, sigma {np.std(data, ddof=1):.3g}",
+        unit = lab[lab.index("(") + 1:-1] if "(" in lab else ""
+        a.set_title(f"mean {np.mean(data):.4g}, sigma {np.std(data, ddof=1):.3g} {unit}",
                     fontsize=8)
     ax[0].set_ylabel(f"samples (of {len(runs)})")
     save(fig, "mismatch_tt.png", made_by)
     return len(runs), (min(f0), max(f0)), (min(q), max(q)), (min(off), max(off)), \
-        float(np.std(off, ddof=1))
+        float(np.std(off, ddof=1)), (min(gain), max(gain))
 
 
 def spectrum_tt(spec, made_by):
@@ -229,6 +232,7 @@ def wake(spec, values, made_by):
     post = figures(spec / "wake" / c / "post.log")
     try:
         t_rdy, t_cl = 1.0 + post["ready_us"], 1.0 + post["clamp_us"]
+        t_ok = post["bias_ok_us"]
     except KeyError as e:
         die(f"the wake run at {c} printed no {e.args[0]}")
     fig = plt.figure(figsize=(9.6, 4.6))
@@ -252,11 +256,12 @@ def wake(spec, values, made_by):
     a3.axvline(t_cl, color="tab:green", lw=0.5)
     a3.set_title("at CLAMP's fall (green)", fontsize=9)
     a3.set_xlabel("time (us)")
+    a3.set_ylabel("LPOUT - REF (mV)")
     a3.grid(True, lw=0.3)
     save(fig, "wake.png", made_by)
     before = (t >= 1.0) & (t <= t_rdy)
     final = float(np.mean(vout[(t >= 21) & (t <= 31)]))
-    return (c, settle[c], post.get("clamp_us"), post["ready_us"], final,
+    return (c, settle[c], post["clamp_us"], t_ok, post["ready_us"], final,
             (float(vout[before].min()), float(vout[before].max())))
 
 
@@ -264,7 +269,9 @@ def noise(spec, made_by):
     p = read_raw(need(spec / "noise/tt/macro/noise.raw"))[-1]
     f = p.scale.real
     vo, vi = p["onoise_spectrum"].real, p["inoise_spectrum"].real
-    m = (f >= 1e3 * 0.999) & (f <= 1e6 * 1.001)
+    m = (f >= 1e3 * 0.999) & (f <= 100e6 * 1.001)
+    if f[m][0] > 1e3 * 1.001 or f[m][-1] < 100e6 * 0.999:
+        die("the noise sweep does not cover 1 kHz to 100 MHz")
     cum = np.sqrt(np.concatenate([[0], np.cumsum(np.diff(f[m]) *
                                                  (vo[m][1:] ** 2 + vo[m][:-1] ** 2) / 2)]))
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(9, 3.4))
@@ -276,10 +283,12 @@ def noise(spec, made_by):
     a1.legend(fontsize=8)
     a1.grid(True, which="both", lw=0.3)
     a2.semilogx(f[m], cum * 1e6, "k", lw=1)
+    a2.axvline(1e6, color="0.6", lw=0.5)
     a2.set_xlabel("upper frequency (Hz), from 1 kHz")
     a2.set_ylabel("output noise, rms (uV)")
     a2.grid(True, which="both", lw=0.3)
     save(fig, "noise_tt.png", made_by)
+    return float(cum[-1] * 1e6)
 
 
 # --- the results table -------------------------------------------------------------
@@ -310,42 +319,51 @@ def no_corner_benches():
     return {b["name"] for b in conf.get("bench", []) if b.get("no_corners")}
 
 
-def table(run, values):
-    rows, status = spec_rows(), run_status(run)
-    out = ["| row | what | limit | min | typ (tt; each case) | max | over | from | status |",
+def num(v):
+    """A figure to five significant digits at most."""
+    return f"{v:.5g}"
+
+
+def table(run, values, locked):
+    """The rows of the locked limits (locked=True) or the project's own checks: min and
+    max with the corner or case where each falls, typ at tt (each case of a bench with
+    several), the statistic of a statistic row, or the one figure of a run at no
+    corner."""
+    rows = [r for r in spec_rows() if r["locked"] == locked]
+    status = run_status(run)
+    out = ["| row | what | limit | min | typ (tt) | max | over | from | status |",
            "|---|---|---|---|---|---|---|---|---|"]
+    once = no_corner_benches()
     for r in rows:
         name = r["name"]
         got = [(w, float(v)) for (n, w), vs in values.items() if n == name for v in vs]
+        bench = r["figure"].split(".")[0]
+        lo = typ = hi = ""
         if r.get("statistic"):
-            nums = [v for _, v in got]
-            lo = hi = typ = f"{nums[0]:g}" if nums else ""
-            over = f"{r['statistic']} of {r['samples']} samples at tt"
-            lo = hi = ""
+            typ = f"{r['statistic']} {num(got[0][1])}" if got else ""
+            over = f"{r['samples']} mismatch samples at tt"
         elif r.get("samples"):
-            nums = [v for _, v in got]
-            lo, hi = (f"{min(nums):g}", f"{max(nums):g}") if nums else ("", "")
-            typ = ""
-            over = f"{len(nums)} mismatch samples at tt"
+            if got:
+                lo, hi = num(min(v for _, v in got)), num(max(v for _, v in got))
+            over = f"{len(got)} mismatch samples at tt"
+        elif bench in once:
+            typ = " / ".join(num(v) for _, v in got)
+            over = "one run, at no corner"
         else:
             by = {}
             for w, v in got:
                 by.setdefault(w, []).append(v)
-            nums = [v for w, v in got]
-            typ = " / ".join(f"{v:g}" for v in by.get("tt", []))
-            lo, hi = (f"{min(nums):g}", f"{max(nums):g}") if nums else ("", "")
             cs = [c for c in CORNERS if c in by]
-            over = ("five corners" if len(cs) == 5 else ", ".join(cs)) if cs else \
-                ", ".join(sorted({w for w, _ in got}))
-            if len(got) > len(cs) and cs:
-                over += f" ({len(got)} cases)"
-        bench = r["figure"].split(".")[0]
-        if bench in no_corner_benches():
-            over = "one run, at no corner"
-        kind = "" if r["locked"] else " (project)"
+            typ = " / ".join(num(v) for v in by.get("tt", []))
+            cases = max((len(v) for v in by.values()), default=0)
+            if len(cs) > 1:
+                (wl, vl), (wh, vh) = min(got, key=lambda x: x[1]), max(got, key=lambda x: x[1])
+                lo, hi = f"{num(vl)} ({wl})", f"{num(vh)} ({wh})"
+            over = ("five corners" if len(cs) == 5 else ", ".join(cs)) + (
+                f", {cases} cases each" if cases > 1 else "")
         st = status.get(r.get("about", ""), "not in the run's table")
         what = r.get("about", "").replace("|", "\\|")
-        out.append(f"| {name}{kind} | {what} | {limit(r)} | {lo} | {typ} | {hi} | {over} "
+        out.append(f"| {name} | {what} | {limit(r)} | {lo} | {typ} | {hi} | {over} "
                    f"| {source(bench)} | {st} |")
     return "\n".join(out)
 
@@ -377,79 +395,117 @@ def main():
     att = ", ".join(f"{v:.1f} dB at {fx / 1e6:g} MHz" for fx, v in stop["tt"].items())
     worst = {fx: max(stop[c][fx] for c in CORNERS) for fx in stop["tt"]}
     attw = ", ".join(f"{v:.1f} dB at {fx / 1e6:g} MHz" for fx, v in worst.items())
+    offc = {}
+    for c in CORNERS:
+        g = figures(spec / "ac" / c / "run.log")
+        if "lpout_off_mv" not in g:
+            die(f"the ac run at {c} printed no lpout_off_mv")
+        offc[c] = g["lpout_off_mv"]
     five_outputs(spec, made_by)
-    n, f0r, qr, offr, offs = mismatch(spec, made_by)
+    n, f0r, qr, offr, offs, gr = mismatch(spec, made_by)
     spectrum_tt(spec, made_by)
     thd_amplitude(records, values, made_by)
-    wc, ws, wcl, wrdy, wfin, exc = wake(spec, values, made_by)
-    noise(spec, made_by)
+    wc, ws, wcl, wok, wrdy, wfin, exc = wake(spec, values, made_by)
+    wide = noise(spec, made_by)
     text = need(SHEET).read_text()
     if BEGIN not in text or END not in text:
         die(f"{SHEET} has no results-table markers")
+    tr = "Transistors, the core from its extraction"
     curves = [
-        ("lp_response.png", "LP response, LPOUT - REF over the input source (AC 1 behind "
-         "100 Ohm), at the five corners (bench ac)."),
-        ("outputs_tt.png", "The five outputs at tt (bench analytic): LP at LPOUT in V/V; "
-         "HP, BP (IBP1), BS and AP as currents out of their pins into REF, over Gm1."),
-        ("mismatch_tt.png", f"LP f0, Q and LPOUT's DC offset over the {n} mismatch "
-         "samples at tt (bench ac; red lines: the limits of lp_f0 and lp_q)."),
+        ("lp_response.png", f"{tr}: LP response, LPOUT - REF over the input source "
+         "(AC 1 behind 100 Ohm), at the five corners (bench ac)."),
+        ("outputs_tt.png", f"{tr}: the five outputs at tt (bench analytic). Left: LP at "
+         "LPOUT in V/V. Right: HP (IHP), BP (IBP1), BS (IBS) and AP (IAP) as currents out "
+         "of their pins into REF, divided by Gm1 (read as the BS current at 1 kHz, where "
+         "BS = LP = Gm1*VIN), in dB; IBP2 is -IBP1 and is not drawn."),
+        ("mismatch_tt.png", f"{tr}: LP f0, Q and LPOUT's DC offset from REF (mV) over "
+         f"the {n} mismatch samples at tt (bench ac; red lines: the limits of lp_f0 and "
+         "lp_q); mean and sigma in the unit of each axis."),
         ("thd_amplitude.png", "Left: THD of LPOUT against the input amplitude at "
-         "100 kHz, from the Verilog-A model at tt with the tt row of "
-         "model/roubiq_params.csv (make records), not from the transistors, whose sweep "
-         "is too long for CI; squares: the transistors' THD at 40 mV at each corner "
-         "(bench thd; red line the -40 dBc limit, orange the -46 dBc stretch). The "
-         "model holds only OTA1's third-order term, from the OTA's DC transfer, so it "
-         "reads lower than the transistors, whose output stage adds a second harmonic. "
+         "100 kHz from the Verilog-A model at tt (the tt row of model/roubiq_params.csv, "
+         "made by make records, not by the sign-off run), and as squares the "
+         "transistors' THD at 40 mV at each corner (bench thd of the sign-off run); red "
+         "line the -40 dBc limit, orange the -46 dBc stretch. The model holds only "
+         "OTA1's third-order term, so it reads 7 dB under the transistors at tt, whose "
+         "output stage adds a second harmonic; no transistor THD above 40 mV was run. "
          "Right: the model's LPOUT spectrum for 40 mV peak, 64 periods (make records)."),
-        ("spectrum_tt.png", "LPOUT spectrum for 40 mV peak at 100 kHz, transistors at tt "
-         "(bench thd: 4 periods, 2048 samples, no window)."),
-        ("wake.png", f"Wake-up at the slowest corner, {wc} (bench wake): PD, BIAS_OK, "
-         "CLAMP, READY (each scaled to its own swing) and LPOUT - REF, 40 mV DC input."),
-        ("noise_tt.png", "Output and input-referred noise density at tt, PD low, input "
-         "at REF behind 100 Ohm (bench noise, ngspice .noise), and the output's rms "
-         "from 1 kHz up to each frequency."),
+        ("spectrum_tt.png", f"{tr}: LPOUT spectrum for 40 mV peak at 100 kHz at tt "
+         "(bench thd: 4 periods, 2048 samples, no window; the bins between the "
+         "harmonics lie under -140 dBc)."),
+        ("wake.png", f"{tr}: wake-up at the slowest corner, {wc} (bench wake). PD "
+         "falls at 1 us on the time axis. Top left: PD, BIAS_OK, CLAMP, READY, each "
+         "scaled to its own swing; bottom left: LPOUT - REF in mV, 40 mV DC input; "
+         "right: LPOUT - REF in mV around CLAMP's fall."),
+        ("noise_tt.png", f"{tr}: output and input-referred noise density at tt, PD low, "
+         "input at REF behind 100 Ohm (bench noise, ngspice .noise), and the output's "
+         "rms from 1 kHz up to each frequency."),
     ]
-    figs = "\n\n".join(f"![{c.split(':')[0].split(',')[0]}](img/{f})\n\n*{c} Run: "
-                        f"{name}.*" for f, c in curves)
-    block = (f"{BEGIN}\n<!-- made by python3 docs/datasheet.py from {name}; "
-             f"do not edit by hand -->\n\n## Results\n\nFrom {name}. min and max are "
-             f"over the five corners, or over the mismatch samples for a mismatch row; "
-             f"typ is tt. Status is as signoff printed it; \"on the schematic\" means "
-             f"that the bias, the output stage and pd_logic were simulated from their "
-             f"schematics with estimated wire loads, the core from its extraction. "
-             f"Rows marked (project) are the project's own, beyond the specification's "
-             f"locked rows; stretch rows gate nothing.\n\n{table(run, values)}\n\n"
-             f"bias_startup has three cases at each corner: PD's release, and supply "
-             f"ramps of 1 us and 100 us with PD held low, counted from VDD reaching "
-             f"1.62 V; the 100 us ramp reads 0 because the bias has settled before VDD "
-             f"reaches 1.62 V.\n\n"
-             f"Mismatch at tt ({n} samples): LP f0 {f0r[0]:.4f} to {f0r[1]:.4f} MHz, "
-             f"Q {qr[0]:.4f} to {qr[1]:.4f}, LPOUT offset {offr[0]:.1f} to "
-             f"{offr[1]:.1f} mV (sigma {offs:.1f} mV). Wake at its slowest corner, "
-             f"{wc}: CLAMP falls {wcl:.2f} us after PD's release, LPOUT settles at "
-             f"{ws:.2f} us to {wfin:.2f} mV above REF (the 40 mV input's response with "
-             f"the output's offset), and READY rises at "
-             f"{wrdy:.2f} us; between the release and READY, LPOUT stays between "
-             f"{exc[0]:.1f} and {exc[1]:.1f} mV from REF.\n\nPassband gain, LPOUT over VIN "
-             f"(bench ac, the fit's gain at DC): "
-             + ", ".join(f"{c} {gain[c]:.2f} dB" for c in CORNERS) + ".\n\n"
-             f"Noise (bench noise, .noise with PD low and the input at REF behind 100 Ohm): "
-             f"at tt LPOUT {nz['tt']['noise_out_100k_nv']:.0f} nV/sqrt(Hz) at 100 kHz and "
-             f"{nz['tt']['noise_out_uv']:.0f} uV rms from 1 kHz to 1 MHz, input-referred "
-             f"{nz['tt']['noise_in_100k_nv']:.0f} nV/sqrt(Hz) and "
-             f"{nz['tt']['noise_in_uv']:.0f} uV rms; over the five corners LPOUT "
-             f"{min(v['noise_out_uv'] for v in nz.values()):.0f} to "
-             f"{max(v['noise_out_uv'] for v in nz.values()):.0f} uV rms and input-referred "
-             f"{min(v['noise_in_uv'] for v in nz.values()):.0f} to "
-             f"{max(v['noise_in_uv'] for v in nz.values()):.0f} uV rms (1 kHz to 1 MHz). "
-             f"Every res_high_po size of the simulated netlist makes its thermal noise "
-             f"in the models simulated (rows res_noise_min and res_noise_max). The 40 mV "
-             f"test tone (28.3 mV rms) stands {snr:.1f} dB over the "
-             f"input-referred noise at tt.\n\nLP stopband against its 1 kHz "
-             f"gain (bench ac): at tt {att}; the least attenuation of the five corners "
-             f"{attw}. Above about 10 MHz the response leaves the second-order slope "
-             f"(the cells' own poles and zeros).\n\n## Curves\n\n{figs}\n"
-             f"{END}")
+    figs = "\n\n".join(f"![{f[:-4]}](img/{f})\n\n*{c} Run: {name}.*" for f, c in curves)
+    nzt = nz["tt"]
+    nout = [v["noise_out_uv"] for v in nz.values()]
+    nin = [v["noise_in_uv"] for v in nz.values()]
+    block = f"""{BEGIN}
+<!-- made by python3 docs/datasheet.py from {name}; do not edit by hand -->
+
+## Results
+
+From {name}. Every figure is simulated: the filter core from its extraction
+(capacitance only), the bias, the output stage and pd_logic from their schematics with
+estimated wire loads, which is why signoff's status reads "on the schematic"; model_f0
+compares the Verilog-A model with that same macro. min and max are over the five
+corners (the corner in brackets) or over the mismatch samples; typ is tt. "met" means
+met at each of the five corners and, for a mismatch row, in every one of its 50 samples
+at tt; mismatch at the other corners is not in the table (see Known limitations).
+
+### The specification
+
+{table(run, values, True)}
+
+bias_startup has three cases at each corner: PD's release, and supply ramps of 1 us
+and 100 us with PD held low, counted from VDD reaching 1.62 V; the 100 us ramp reads 0
+because the bias has settled before VDD reaches 1.62 V.
+
+### Further checks of the design
+
+Checks beyond the specification: the budgets that its limits were split into
+(mismatch, headroom, the cells' excess phase and supply sensitivity), the sequencer's
+logic and layout flow, and that the models simulated make the resistors' noise.
+
+{table(run, values, False)}
+
+### Other figures of the same run
+
+- Passband gain, LPOUT over VIN (bench ac, the fit's gain at DC): """ + ", ".join(
+        f"{c} {gain[c]:.2f} dB" for c in CORNERS) + f"""; over the {n} mismatch samples
+  at tt {gr[0]:.2f} to {gr[1]:.2f} dB.
+- LPOUT's DC offset from REF with VIN at REF (bench ac): """ + ", ".join(
+        f"{c} {offc[c]:.1f} mV" for c in CORNERS) + f"""; over the {n} mismatch samples
+  at tt {offr[0]:.1f} to {offr[1]:.1f} mV (sigma {offs:.1f} mV).
+- f0 and Q over the {n} mismatch samples at tt: {f0r[0]:.4f} to {f0r[1]:.4f} MHz,
+  {qr[0]:.4f} to {qr[1]:.4f}.
+- Wake at its slowest corner, {wc} (bench wake; times from PD's release): BIAS_OK
+  rises at {wok:.2f} us, CLAMP falls at {wcl:.2f} us, LPOUT settles within 1 % at
+  {ws:.2f} us to {wfin:.2f} mV above REF (the 40 mV input's response with the output's
+  offset) and READY rises at {wrdy:.2f} us. Between the release and READY, LPOUT stays
+  between {exc[0]:.1f} and {exc[1]:.1f} mV from REF: the low end is a glitch at
+  CLAMP's fall, while the output stage starts (the wake figure's right panel).
+- Noise (bench noise, .noise with PD low, VIN at REF behind 100 Ohm): at tt LPOUT
+  {nzt['noise_out_100k_nv']:.0f} nV/sqrt(Hz) at 100 kHz and {nzt['noise_out_uv']:.0f} uV
+  rms from 1 kHz to 1 MHz ({wide:.0f} uV rms from 1 kHz to 100 MHz: a sampling ADC
+  folds the noise of its whole input bandwidth into its band); input-referred {nzt['noise_in_100k_nv']:.0f}
+  nV/sqrt(Hz) and {nzt['noise_in_uv']:.0f} uV rms (1 kHz to 1 MHz). Over the five
+  corners LPOUT {min(nout):.0f} to {max(nout):.0f} uV rms and input-referred
+  {min(nin):.0f} to {max(nin):.0f} uV rms (1 kHz to 1 MHz). The 40 mV test tone (28.3 mV
+  rms) stands {snr:.1f} dB over the input-referred noise at tt.
+- LP stopband against its 1 kHz gain (bench ac): at tt {att}; the least attenuation
+  of the five corners {attw}. Above about 10 MHz the response leaves the second-order
+  slope (the cells' own poles and zeros): it dips near 35 MHz and rises again near
+  50 MHz (LP response below).
+
+## Curves
+
+{figs}
+{END}"""
     head, rest = text.split(BEGIN, 1)
     SHEET.write_text(head + block + rest.split(END, 1)[1])
 
