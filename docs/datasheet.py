@@ -293,24 +293,22 @@ def noise(spec, made_by):
 
 # --- the results table -------------------------------------------------------------
 
+MACRO = "extracted core; bias, output stage, pd_logic from schematics"
+SOURCES = {"ac": MACRO, "thd": MACRO, "supply": MACRO, "wake": MACRO, "analytic": MACRO,
+           "cfstab": MACRO, "op": MACRO, "noise": MACRO,
+           "bias": "schematic (cgm_bias and pd_logic)",
+           "cell": "schematic (lone zc_cfta on cgm_bias)",
+           "model": "model against the extracted core",
+           "seq": "RTL (Verilator)", "reset": "RTL (Icarus Verilog)",
+           "seq_model": "RTL (Verilator) with the model",
+           "flow": "routed layout (OpenROAD, OpenSTA)"}
+
+
 def source(bench):
-    if bench in ("ac", "thd", "supply", "wake", "analytic", "cfstab", "op", "noise"):
-        return "extracted core; bias, output stage, pd_logic from schematics"
-    if bench == "bias":
-        return "schematic (cgm_bias and pd_logic)"
-    if bench == "cell":
-        return "schematic (lone zc_cfta on cgm_bias)"
-    if bench == "model":
-        return "model against the extracted core"
-    if bench == "seq":
-        return "RTL (Verilator)"
-    if bench == "reset":
-        return "RTL (Icarus Verilog)"
-    if bench == "seq_model":
-        return "RTL (Verilator) with the model"
-    if bench == "flow":
-        return "routed layout (OpenROAD, OpenSTA)"
-    die(f"no source is written for bench {bench}")
+    """What a bench simulates: the netlist its figures come from."""
+    if bench not in SOURCES:
+        die(f"no source is written for bench {bench}")
+    return SOURCES[bench]
 
 
 def no_corner_benches():
