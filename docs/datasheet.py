@@ -55,6 +55,15 @@ def figures(log):
         r"^(\w+) = ([-+0-9.eE]+|inf|nan)\s*$", need(log).read_text(), re.M)}
 
 
+def per_corner(spec, bench, log, keys, corner):
+    """The figures `keys` of one bench's log at one corner of the run; all must be there."""
+    g = figures(spec / bench / corner / log)
+    missing = [k for k in keys if k not in g]
+    if missing:
+        die(f"the {bench} run at {corner} printed no {', '.join(missing)}")
+    return g
+
+
 def save(fig, name, made_by):
     IMG.mkdir(parents=True, exist_ok=True)
     fig.tight_layout()
@@ -376,29 +385,16 @@ def main():
     values = run_values(run)
     made_by = f"python3 docs/datasheet.py, from {name}"
     stop = lp_response(spec, made_by)
-    nz = {}
-    for c in CORNERS:
-        g = figures(spec / "noise" / c / "command.log")
-        keys = ("noise_out_100k_nv", "noise_out_uv", "noise_in_100k_nv", "noise_in_uv")
-        if any(k not in g for k in keys):
-            die(f"the noise run at {c} printed no {', '.join(k for k in keys if k not in g)}")
-        nz[c] = g
+    keys = ("noise_out_100k_nv", "noise_out_uv", "noise_in_100k_nv", "noise_in_uv")
+    nz = {c: per_corner(spec, "noise", "command.log", keys, c) for c in CORNERS}
     snr = 20 * np.log10(40e-3 / np.sqrt(2) / (nz["tt"]["noise_in_uv"] * 1e-6))
-    gain = {}
-    for c in CORNERS:
-        g = figures(spec / "ac" / c / "post.log")
-        if "lp_gain_db" not in g:
-            die(f"the ac run at {c} printed no lp_gain_db")
-        gain[c] = g["lp_gain_db"]
+    gain = {c: per_corner(spec, "ac", "post.log", ("lp_gain_db",), c)["lp_gain_db"]
+            for c in CORNERS}
+    offc = {c: per_corner(spec, "ac", "run.log", ("lpout_off_mv",), c)["lpout_off_mv"]
+            for c in CORNERS}
     att = ", ".join(f"{v:.1f} dB at {fx / 1e6:g} MHz" for fx, v in stop["tt"].items())
     worst = {fx: max(stop[c][fx] for c in CORNERS) for fx in stop["tt"]}
     attw = ", ".join(f"{v:.1f} dB at {fx / 1e6:g} MHz" for fx, v in worst.items())
-    offc = {}
-    for c in CORNERS:
-        g = figures(spec / "ac" / c / "run.log")
-        if "lpout_off_mv" not in g:
-            die(f"the ac run at {c} printed no lpout_off_mv")
-        offc[c] = g["lpout_off_mv"]
     five_outputs(spec, made_by)
     n, f0r, qr, offr, offs, gr = mismatch(spec, made_by)
     spectrum_tt(spec, made_by)
