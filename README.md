@@ -75,7 +75,9 @@ cell with several figures holds one per case of the bench (bias: PD release, 1 u
 ramp, 100 us ramp; the 100 us ramp reads 0.0 because the bias has settled before VDD
 reaches 1.62 V); the mismatch rows give the range, or the statistic, over the 50
 samples; the benches of wake_seq and the model bench around it run once, at no corner,
-and show their figure under tt. The datasheet has the same run's curves.
+and show their figure under tt. The datasheet has the same run's curves. The same
+`.ci/run` on a clean clone of 700df10, after the datasheet's edits (14:28 to 14:35 UTC,
+7 min 3 s), gave every figure of spec/values.csv the same and the same two verdicts.
 
 | row | limit | tt | slow_cold | fast_hot | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|---|

@@ -981,7 +981,9 @@ The whole of `.ci/run` on a clean clone of commit 43bda01 (empty HOME, CI=true,
 roubiq_core SIGNOFF PASS; roubiq SIGNOFF PASS (spec 33 of 33 items, 214 s; faults 5 of
 5, 122 s: no_startup, pd_held_inside, r_s_short, count_99, ready_ungated caught). The
 new benches' own times at one corner (signoff sim, one at a time): model 17 to 19 s,
-noise 24 s, seq_model 2 s, reset 2 s, flow 68 to 79 s.
+noise 24 s, seq_model 2 s, reset 2 s, flow 68 to 79 s. The same on a clean clone of
+700df10 (14:28 to 14:35 UTC): 7 min 3 s, both configurations SIGNOFF PASS, every
+figure of spec/values.csv the same.
 
 ### Datasheet (docs/datasheet.py)
 - The first plot of the 40 mV spectrum took every point of thd.raw (2049: four periods
