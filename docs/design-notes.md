@@ -953,296 +953,99 @@ series the slowest, so single timings carry about 30 %):
 
 ## Model, logic flow, schematics and datasheet
 
-### Datasheet benches (noise, seq_model)
-- noise: `.noise` refused its input source ("has no AC value"; the run stopped). Fix:
-  the macro's input source carries AC 1 in that deck only, as do the lone resistors'
-  current sources. A noise analysis with more than one point makes its totals plot
-  current, so the spectra are written from plot noise1. Run: `signoff sim
-  signoff/roubiq.toml noise --corner tt` (2026-12-25, 13:45 UTC, under signoff's own .spiceinit): every res_high_po size
-  in the simulated netlist (thirteen) makes 0.9999 to 1.0000 times 4kTR; LPOUT 410.65
-  nV/sqrt(Hz) at 100 kHz and 370.45 uV rms from 1 kHz to 1 MHz, input-referred 426.85
-  nV/sqrt(Hz) and 413.21 uV, as the review's own .noise run found (410 nV/sqrt(Hz),
-  370 uV).
-- seq_model: ngspice 45 has no `pre_osdi` command in .spiceinit ("no such command");
-  the model loads with `osdi FILE` there.
-- The first clean-clone CI run with these benches (2026-12-25, 14:02 to 14:09 UTC)
-  ended SIGNOFF FAIL on goals: a `[[goal]]` on flow.flow_cells found no such figure,
-  since a goal reads the rows' figures (spec.ROW) and flow_cells was in no row; and
-  signoff left the noise bench out ("not run, as no row uses them"), so the run had
-  no noise figures for the datasheet. Fix: flow_cells is a project row (at least 1:
-  the flow built a design), and the noise bench's resistor check is two project rows,
-  res_noise_min (at least 0.9) and res_noise_max (at most 1.1) at every corner, in
-  place of the bench's own stop; every other check of that run passed (spec 30 of
-  30, faults 5 of 5 with r_s_short caught, roubiq_core SIGNOFF PASS).
-
-### Sign-off run with the model, the sequencer's benches and the noise bench
-The whole of `.ci/run` on a clean clone of commit 43bda01 (empty HOME, CI=true,
-2026-12-25, 14:14 to 14:21 UTC, 8 cores): 6 min 56 s; pytest 28 passed;
-roubiq_core SIGNOFF PASS; roubiq SIGNOFF PASS (spec 33 of 33 items, 214 s; faults 5 of
-5, 122 s: no_startup, pd_held_inside, r_s_short, count_99, ready_ungated caught). The
-new benches' own times at one corner (signoff sim, one at a time): model 17 to 19 s,
-noise 24 s, seq_model 2 s, reset 2 s, flow 68 to 79 s. The same on a clean clone of
-700df10 (14:28 to 14:35 UTC): 7 min 3 s, both configurations SIGNOFF PASS, every
-figure of spec/values.csv the same.
-
-### Datasheet (docs/datasheet.py)
-- The first plot of the 40 mV spectrum took every point of thd.raw (2049: four periods
-  and one more sample) at the sample rate of the whole span, so no bin fell on a
-  harmonic and leakage filled the plot at -55 to -80 dBc. Fix: the first 2048 samples,
-  as benches/thd_post.py takes them (bins of 25 kHz, harmonics on bins 8, 12, 16 ...).
-  Seen on a development composite of `signoff sim` runs (2026-12-25, 13:00 UTC).
-
-### wake_seq: logic checks and flow
-
-Runs named "signoff sim BENCH" here are `signoff sim signoff/roubiq.toml BENCH` (the
-benches seq, reset and flow have no corners); 2026-12-25, one bench at a time.
-
-- Own bench's window a period wide. With the count ended one cycle early (the patch
-  tests/faults/count_99.patch on a copy), READY rose 10.05 us after each release and
-  the own bench still read seq_failures = 0 (rtl/run_tb.sh on the copy). Cause: the
-  bench took 100 to 103 clock periods (10.0 to 10.3 us) where the architecture
-  (Power-down and wake-up) states 10.1 to 10.3 us. Fix: the window is 101 to 103
-  periods. Run: signoff sim seq, seq_failures = 0 of 88 checks, 10 s; on the patched
-  copy seq_failures = 32 (all four releases of every seed), which is the fault
-  count_99.
-- Reset test under Icarus (rtl/run_reset_tb.sh, flops at x, ten power-up orders): the
-  design passed as it was, reset_failures = 0 of 50 checks (signoff sim reset, 1.7 s).
-  Tried outside the test: a clock that starts only after por has fallen (first edge at
-  1612 ns, por low at 1013 ns), with por high from its declaration (no edge). READY
-  was x from the first edge and never rose: Icarus's `posedge clr` model never cleared
-  the flops, and `if (!sync[1])` with sync[1] at x leaves the count at x. Cause: the
-  simulator's edge-only clear; the silicon's clear is a level and has cleared the
-  flops while por was high, and por is high until VDD and clk are good (wake_seq's
-  port list). No change to wake_seq. The order was first left out of the test; it is
-  now in it as its eleventh case, a listed miss that the test runs and prints
-  (reset_listed_misses = 2, its two failed checks) and that reset_failures leaves out
-  (signoff sim reset, 2026-12-25 14:00 UTC: reset_failures = 0 of 50 checks); it is on
-  signoff/pending as reset_late_clock.
-  Mutants tried on a copy: READY ungated (9 failures, the fault ready_ungated), READY's
-  flop not cleared (12), a one-flop synchroniser (10), the count of 99 (10).
-- Flow, first run: the flow's own finish report (6_finish.rpt) had one setup
-  violation at the slow corner, -10.89 ns from por to READY. Cause: one set_max_delay
-  of 10 ns from por and pd to every endpoint, and OpenSTA subtracts READY's 20 ns
-  output delay on that path (required -10 ns). Fix: 10 ns to the flops' clears
-  (all_registers -async_pins), 30 ns to READY (the 10 ns plus the 20 ns outside).
-  Run: signoff sim flow, flow_setup_slow_ns = 8.3054.
-- Flow script: OpenSTA warned "object 'NULL' not found" on the check that every
-  loaded net is annotated: get_nets of an output on no net (clkload0/X, the tie cell's
-  HI) returns the null object. Fix: such a driver is skipped (it loads nothing).
-- Result (signoff sim flow, 68 and 79 s in two runs, NUM_CORES 2, the same figures):
-  flow_drc_violations = 0 (router 0, KLayout 0), flow_setup_slow_ns = 8.3054,
-  flow_hold_slow_ns = 0.6716, flow_setup_fast_ns = 9.3802, flow_hold_fast_ns = 0.2166,
-  flow_cells = 46. The
-  worst setup path is por to READY against its 30 ns bound (the register paths have
-  96 ns); the worst hold is sync[0] to sync[1]. Without the derate the fast hold
-  slack reads 0.2275 ns. The tie cell conb_1 is placed (the synchroniser's first flop
-  takes a constant 0); its npc.2 trap did not show in the KLayout count. The flow's
-  `make lvs` stops reading the platform's CDL at conb_1's `rI12 VGND LO short`
-  (pin count mismatch), as installed; it is left out.
+Runs named "signoff sim BENCH" here are `signoff sim signoff/roubiq.toml BENCH` on
+2026-12-25, one at a time (at tt unless a corner is named; seq, reset, flow and
+seq_model have no corner).
 
 ### Verilog-A model
+model/roubiq.va: OTA1's input form vs*tanh(u/vs) (a3 = -1/(3*vs^2)), the biquad as two
+integrator nodes, the gain into LPOUT from an ideal source, a wake timer node (t_on).
+Parameters from block benches (benches/model.py): f0, q by (6a), (6b) from the lone
+cell and the core's passives (roubiq_meas.blocks, shared with analytic, whose figures
+are unchanged); gain = Gm1 times out_stage's transresistance (model_out.sp); a3 from a
+tanh fit of the lone cell's XP1 over +-60 mV of Z (fit error 0.002 to 0.07 % of full
+scale); t_on from cgm_bias with pd_logic (model_ton.sp). model/roubiq_params.csv from
+`python3 model/params.py`: f0_err_pct 4.65 (tt), 4.19 (slow_cold), 4.32 (fast_hot),
+4.71 (slow_hot), 2.84 (fast_cold), met with 0.29 % left at slow_hot; all of it is
+(6a)'s, which leaves out the cells' excess phase. t_on 1.475 us at tt against the wake
+bench's clamp_us 1.486 us. model_thd_dbc 4.9 to 18.1 dB under the transistors' lp_thd
+(OTA1's third order only).
+1. The model's operating point failed Newton and both gmin steppings: the first timer
+   charged at a constant rate with a soft top, no conductance at DC. Fix: an RC timer
+   in both states, linear in its node; the operating point solves at once.
+2. "Unable to find definition of model roubiq_lp" under the bench: run_deck wrote its
+   own .spiceinit, which hid signoff's (the osdi line). Fix: run_deck(init=None) for
+   the decks that need signoff's init.
+3. The macro's AC run under run_deck's own init gave 0.93925 MHz against the ac
+   bench's 0.93916 (signoff's init sets the compatibility mode). Fix: signoff's init
+   there too; tr_f0 and tr_q now equal the ac bench's.
+4. At slow_hot the model's response, fitted with a real pole as the macro's, read
+   75.6 kHz at 0.707 rms: the ideal output has no pole, which a free numerator cannot
+   tell apart. Fix: the model is fitted without the pole (4.7123 % at slow_hot).
+5. make records: a numerical floor at -97 dBc at reltol 1e-7. Fix: reltol 1e-9 and
+   trtol 1 (floor -125 dBc).
+Fault r_s_short (X2's R_S strapped in the layout script): LVS of a patched copy shows
+the one merge; model_f0 27.8 to 28.2 % at the five corners; caught in the sign-off runs.
 
-model/roubiq.va models the LP path, VIN and REF to LPOUT, with the PD pin: OTA1's
-input nonlinearity vs*tanh(u/vs) (a3 = -1/(3*vs^2)), the biquad w0^2/(s^2 + s*w0/q +
-w0^2) as two integrator nodes, gain into LPOUT from an ideal source referred to REF,
-and a wake-up timer node (PD's release to the filter's start: t_on). The model bench
-(benches/model.py) takes f0 and q from the lone cell and the core's passives by (6a)
-and (6b) (roubiq_meas.blocks, shared with the analytic bench), gain from out_stage alone
-on its bias (rt, benches/model_out.sp) times the lone cell's Gm, a3 from a tanh fit of
-the lone cell's XP1 current over a +-60 mV DC sweep of Z (fit error 0.002 to 0.07 % of
-full scale over the corners), t_on from cgm_bias with pd_logic (benches/model_ton.sp).
-Figures: `python3 model/params.py` (signoff sim signoff/roubiq.toml model, each corner
-once, one at a time, 2026-12-25), which wrote model/roubiq_params.csv:
-
-| corner | f0 (MHz) | q | gain | a3 (1/V^2) | t_on (us) | tr f0 (MHz) | f0_err_pct | tr q | q_err_pct |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.98285 | 0.7151 | 0.96817 | -1.2178 | 1.4746 | 0.93916 | 4.6521 | 0.70341 | 1.6623 |
-| slow_cold | 0.7913 | 0.72259 | 0.95962 | -2.3035 | 1.8738 | 0.75944 | 4.1946 | 0.71277 | 1.3777 |
-| fast_hot | 1.2266 | 0.7083 | 0.97339 | -0.59683 | 1.4166 | 1.1758 | 4.3248 | 0.68692 | 3.1123 |
-| slow_hot | 0.74423 | 0.70397 | 0.97594 | -0.61515 | 2.3656 | 0.71073 | 4.7123 | 0.69584 | 1.169 |
-| fast_cold | 1.3159 | 0.72017 | 0.97072 | -1.7774 | 0.8601 | 1.2795 | 2.8441 | 0.70293 | 2.4537 |
-
-model_f0 is met at every corner, with 0.29 % left at slow_hot. The whole of the error
-is (6a)'s: the model's fitted f0 is its parameter to the fifth digit, and the
-transistors' f0 lies 2.8 to 4.7 % below the equation because the cells' excess phase
-lowers it (the analytic bench's lp_f0_err_pct, -4.4454 % at tt, the same figure seen
-from the other side). The macro's DC gain (tr_gain, LPOUT over VIN at 1 kHz) lies 0.4 to
-0.7 % under the model's gain at every corner. The bench takes 17 to 19 s for one
-corner (`time signoff sim signoff/roubiq.toml model --corner slow_cold`: 16.9 s), the
-macro's AC run beside the block benches.
-
-Checks of the model apart from its row:
-- t_on against the macro: the wake bench at tt gives clamp_us 1.4859 us and BIAS_OK at
-  1.0063 us (signoff sim wake, tt); the block bench 1.4746 us and 0.998 us.
-- In a transient beside the sequencer (a scratch copy of the wake deck with the model
-  in place of the macro: d_cosim, the 10 MHz d_osc clock, ngspice's default
-  tolerances, 31 us at tt's parameters): 3186 accepted and 30 rejected time points,
-  0.05 s; the filter starts at 2.475 us (t_on after PD's release at 1 us), settles to
-  1 % of its 38.65 mV step 2.542 us after the release (the transistors' wake_settle
-  2.5473 us at tt), READY at 11.13 us.
-- model_thd_dbc at 100 kHz, 40 mV is -66.28 dBc at tt (-60.77 slow_cold, -72.46
-  fast_hot, -72.31 slow_hot, -62.98 fast_cold), 4.9 to 18.1 dB under the macro's lp_thd
-  of the clean-clone sign-off run of 2026-12-25, 11:13 UTC (-59.17 dBc at tt to -52.69
-  at slow_cold): the model holds OTA1's third order only, not the distortion of the
-  output stage and of the other cells, so its THD reads low.
-- tests/test_model.py: the AC response is the biquad with its f0, q and gain (1e-6);
-  the input form is monotonic and is gain*vs*tanh(u/vs) over -1 to 1 V; PD high holds
-  LPOUT at REF, the filter wakes t_on after the release and settles from zero; the
-  model's defaults are the table's tt row.
-
-Failures met:
-1. The model's operating point failed plain Newton, dynamic and true gmin stepping and
-   came out only by source stepping (a deck of the model alone, PD low). Cause: the
-   first timer charged at a constant rate 1/t_on that eased to zero at a soft top, so
-   at DC its node had no conductance where it started, and Newton's first step went
-   astray. Fix: the timer is an RC in both states, toward 2 with t_on/ln(2) while PD is
-   low (0 to 1 in t_on), toward 0 in 10 ns while PD is high: linear in its node; the
-   same deck solves the operating point at once.
-2. The model's deck under the bench stopped with "Unable to find definition of model
-   roubiq_lp" (signoff sim model, tt). Cause: run_deck writes a .spiceinit into the run
-   folder, and ngspice reads that one in place of signoff's ($SPICE_USERINIT_DIR, which
-   holds the configuration's osdi line). Fix: run_deck(init=None) writes none, so the
-   model's deck runs under signoff's init and loads the model that [spice] osdi names;
-   the transistor decks of analytic keep their own (analytic's figures unchanged).
-3. The macro's AC run under run_deck's .spiceinit gave tr_f0 0.93925 MHz and tr_q
-   0.70317 at tt against the ac bench's 0.93916 and 0.70341 (signoff's init sets
-   ngspice's HSPICE compatibility mode and more). Fix: that deck runs under signoff's
-   init too; tr_f0 and tr_q are now the ac bench's figures to the last digit.
-4. At slow_hot the model's response, fitted as the macro's (free numerator and a real
-   pole), read f0 75.6 kHz and missed by 0.707 rms (signoff sim model, slow_hot).
-   Cause: the model's output is an ideal source with no pole, and with a free
-   numerator a pole that is not there is not identifiable (a numerator zero cancels
-   it; the linear start put a spurious real root in the right half-plane). Fix: the
-   model's response is fitted with the same free numerator, to 5 MHz, without the
-   pole; the macro's keeps it. slow_hot then gave 4.7123 %, the other corners the same
-   figures as before.
-5. The records' long spectrum (make records) had a numerical floor at -97 dBc (a spur
-   at 14 kHz) at reltol 1e-7; with trtol 1, -104 dBc. Fix: reltol 1e-9 and trtol 1,
-   where the largest bin besides the fundamental and HD3 is HD5 at -125 dBc (HD3
-   -66.3 dBc at 40 mV).
-
-The planted fault r_s_short (tests/faults/r_s_short.patch, build `make layout`) draws a
-metal-1 strap along X2's R_S in the core's layout. Its LVS (signoff run
-signoff/roubiq_core.toml --only lvs on a scratch copy with the patch) shows the one
-merge, SA with SB: a net, the MIM CS, R_S and one tail device (parallel after the
-merge) fewer. On that copy the model bench at tt gives tr_f0 1.3635 MHz and tr_q
-1.0676 against the unchanged parameters: f0_err_pct 27.918, which fails model_f0.
-`signoff run signoff/roubiq.toml --only faults -j 1` on a scratch copy that holds this
-fault alone planted it, built the layout and ran model_f0 at the five corners in 85 s:
-27.761 to 28.194 % (tr_f0 1.0364 MHz at slow_hot to 1.8217 MHz at fast_cold), failed at
-every corner. The faults check then runs the whole specification once on a clean copy
-for its reference (with one core, ac's 50 samples first); that run was stopped, so
-the check's own verdict on the fault was not seen.
+### wake_seq: logic checks and flow
+1. The own bench passed a count of 99 (READY at 10.05 us): its window was 100 to 103
+   periods where the architecture states 10.1 to 10.3 us. Fix: 101 to 103 periods
+   (signoff sim seq: 0 of 88 checks fail; the patched copy 32, fault count_99).
+2. Reset test under Icarus: a clock that starts only after por has fallen leaves READY
+   at x and never rising (the RTL's edge-triggered clear never acts without an edge;
+   the silicon's clear acts on the level, and por is high until clk is good). No RTL
+   change. The case was first left out of the test; it is now its eleventh case, a
+   listed miss (reset_listed_misses 2, pending reset_late_clock); reset_failures 0 of
+   50 (signoff sim reset). Mutants on a copy: READY ungated 9 failures (fault
+   ready_ungated), READY's flop not cleared 12, a one-flop synchroniser 10.
+3. First flow run: setup slack -10.89 ns from por to READY: one 10 ns max delay to
+   every endpoint took off READY's 20 ns output delay. Fix: 10 ns to the flops' clears,
+   30 ns to READY.
+4. OpenSTA "object 'NULL' not found" in the flow script's annotation check: an output
+   on no net. Fix: such a driver is skipped.
+Result (signoff sim flow, 68 and 79 s): 0 DRC violations, setup 8.3054 / 9.3802 ns and
+hold 0.6716 / 0.2166 ns at slow / fast (0.2275 ns without the derate), 46 cells; the
+flow's `make lvs` stops at conb_1's resistor line in the platform's CDL and is left out.
 
 ### Schematics redrawn (S6)
+All seven leaf sheets drawn as circuits: supplies as rails, signal left to right, each
+mirror as diode and copies on a wired gate line, units as instance arrays, lab_pin only
+for supplies, bias lines, switch controls and ports, named internal nets kept by one
+lab_wire tag each, the reasons beside the devices (one text for each group of copies).
+Sorted plain netlists before and after (continuation lines joined, comments out):
+pd_logic the same byte for byte; the others differ only in units renamed by the arrays,
+zc_cfta and each variant 30 lines (MB1_k, MT1_k, MT2_k to [k], k = 1..4; MPF_k, MNZ_k,
+MNC_k to [k], k = 1..6), out_stage 36 (MN0, MNB2, MN1, MPB, MN2, MP3, MP2, MN3 units;
+MP4_1..10, MN4_1..10), cgm_bias 6 (M2A..D to M2[1..4], MN16A/B to MN16[1..2]); with the
+renames mapped back, empty. No bench, script or fault names a unit. Checks: core LVS
+passes (signoff run signoff/roubiq_core.toml --only lvs, 13:32 UTC); cell, bias,
+supply, ac (2 samples) and op at tt print the same figures to the last digit; the
+remade no_startup.patch gives start_us 129.0 / 129.1 / 40.0 on a patched copy, as the
+old one did.
+1. xschem's zoom to fit without a display leaves texts out of the extent: a title above
+   the topmost symbol was cut off. Fix: the title below the ports.
+2. ImageMagick's dithering made thin wires dashed. Fix: dithering off.
+3. The first cgm_bias picture was 418 kB, over 400 kB (its size goes with its text).
+   Fix: the repeated output reasons shortened, 3520 px wide: 371 kB.
+cgm_bias's old title named an MN11 that the sheet has no device of; it now names MN10,
+MN10B.
 
-The four zc_cfta sheets (zc_cfta and its variants zc_cfta_x1, _x2, _x3) were grids of
-devices joined only by labels. They are now drawn as circuits, in two rows of the sheet,
-each between its own VDD rail (top) and VSS rail (bottom):
-- top, signal from left to right: the F port and the current follower (MPF, MKF, MC,
-  the D diode, the loop amplifier MA1/MA2 with MAL1/MAL2, CC, MS8), the PI diode with
-  its copies to ZC and Z, the clamp MK1/MK2 on Z, the pair M1A/M1B with RS, CS and the
-  tails, the DA and DB diodes, then the output columns (the NB diode column, XP1..XP3,
-  the NA diode column, XN1, XN2), each a P copy over its N copy;
-- bottom: the bias lines (IBIAS received by MB1/MB2, the VBP, VCP and VCN diodes) and
-  the VBP wake booster.
-- Each mirror is its diode and its copies joined by a gate-line wire (DA, DB, NA, NB,
-  D, PI, AL, and IBIAS to MNR and MNR2); the degenerated sources reach the VDD or VSS
-  rail through their resistors. Labels (lab_pin) are left for the supplies, the bias
-  lines IBIAS, VBP, VCP and VCN, the switch controls PD, PDB, CLAMP, CLAMPB and the port
-  REF. Every other net is joined by wires only and carries one net-name tag (lab_wire,
-  once a net, so it joins nothing) that keeps its name in the netlist: the layout
-  labels some of them, and cfstab finds its loop break by F and GC.
-- Units that share every terminal's net are instance arrays: MB1[1:4], MT1[1:4],
-  MT2[1:4], MPF[1:6], MNZ[1:6], MNC[1:6]; each element is netlisted as a device of its
-  own, so each draws its own mismatch. No other devices share all their nets.
-- Devices whose body is a supply use the kit's three-terminal symbols (nfet3_01v8,
-  pfet3_01v8 and their _lvt forms, body=VSS or VDD), which netlist the same line as the
-  four-terminal ones; the pair, MB2, MA1, MA2 and MC keep four terminals, body wired to
-  the source.
-- The reasons beside the devices are the sheets' old reasons, shortened where long,
-  one text for each group of copies (MPPk, MNNk, ...); the variants are the same
-  drawing with the unread output columns left out (x1: no NA column, XN1, XN2; x2: no
-  XP2, XP3, XN2; x3: no XP2, XP3), every other item at the same place.
-- Netlist comparison, before and after, for all seven leaf netlists: `make netlist`,
-  then for each build/netlist/plain/*.spice the sorted device lines with continuation
-  lines joined and comments left out (`sed -e ':a;N;$!ba;s/\n+/ /g' | grep -v '^\*' |
-  sort`), diffed against the copy made before the change. cgm_bias, out_stage,
-  pd_logic: empty. Each zc_cfta sheet: 30 lines out and 30 in, the units renamed by
-  the instance arrays, MB1_k to MB1[k], MT1_k to MT1[k], MT2_k to MT2[k] (k = 1..4),
-  MPF_k to MPF[k], MNZ_k to MNZ[k], MNC_k to MNC[k] (k = 1..6), with the same nets and
-  parameters; read NAME[k] as NAME_k and the comparison is empty, for the plain and
-  for the wire-loaded netlists (wireload.py gives the same 82 loads on zc_cfta). No
-  script or bench names a unit: the layout script names the groups (MB1, MT1, ...),
-  and the op bench already renames X...[k] for its probes. The netlist order changed
-  only where MT1 and MT2 units alternated.
-- The drawn core's LVS against the new netlists: `make netlist layout` then
-  `signoff run signoff/roubiq_core.toml --only lvs`: PASS, circuits match uniquely
-  (2026-12-25, 13:32 UTC, as before the change at 12:51 UTC).
-- The lone-cell bench, `signoff sim signoff/roubiq.toml cell --corner tt`, before
-  (12:51 UTC) and after (13:32 UTC): the same figures to the last digit (cell_gm_uas
-  46.618, cell_gm_spread_pct 0.0002, cell_alpha 0.99986, cell_loop_excess_rad 0.00792,
-  cell_rf10_ohm 1721, cell_rz_mohm 52.957, cell_gm_vdd_pct 0.1118, and the rest).
-- Pictures: `make sheets` writes docs/img/sch_<cell>.png for the four sheets with
-  xschem's own SVG export, rsvg-convert and magick (16 colours), 343 to 363 kB each.
-  What failed on the way: xschem's zoom to fit, run without a display, leaves texts out
-  of the sheet's extent, so a title above the topmost symbol was cut off; the title now
-  sits below the row of ports. ImageMagick's dithering made thin wires dashed; it is
-  off. Texts checked for overlap by their boxes in the SVG (each reason, heading and
-  label against every other text and every drawn line): none.
-- Not redrawn: cgm_bias, out_stage and pd_logic are still devices joined by labels
-  (pending schematics).
+### Datasheet and its benches
+1. noise: `.noise` refused its input source ("has no AC value"). Fix: AC 1 on the
+   input source of that deck. Its spectra are plot noise1 (a sweep's totals plot
+   becomes current). signoff sim noise: every res_high_po size makes 0.9999 to 1.0000
+   of 4kTR; LPOUT 410.65 nV/sqrt(Hz) at 100 kHz, 370.45 uV rms 1 kHz to 1 MHz.
+2. seq_model: ngspice 45 has no `pre_osdi` in .spiceinit; `osdi FILE` loads the model.
+3. The spectrum plot took all 2049 points of thd.raw, so no bin fell on a harmonic.
+   Fix: the first 2048, as thd_post.py.
+4. The first clean-clone CI run with these benches (14:02 to 14:09 UTC) ended
+   SIGNOFF FAIL on goals: a goal on flow.flow_cells found no figure (goals read row
+   figures), and signoff skipped the noise bench, which no row used. Fix: flow_cells a
+   project row (at least 1), the resistor check rows res_noise_min / res_noise_max.
 
-### Schematics redrawn (S6): bias, output stage, pd_logic
-
-cells/pd_logic.sch, cells/out_stage.sch and cells/cgm_bias.sch are drawn as circuits
-(design review, S6): supplies as rails at the top and bottom of each band, the signal
-from left to right (pd_logic: PD buffers above the CLAMP path; out_stage: IN, the
-class-AB input, the P and N mirror paths and R_L above the bias generator, replica
-stacks and PD switches; cgm_bias: core, mirror, VCN and VCP generators and IB1..IB4
-above the start-up and the BIAS_OK comparator), each mirror as its diode and copies on
-one gate line. lab_pin labels stand only for supplies (rails' ends, bodies away from a
-rail), bias lines (IBIAS, vgp, vb, vn, vp; PG, NG, VCP, VCN), switch controls (PD, PDB,
-SU, CMPB) and ports; every other net is a wire, and the named internal nets keep their
-names by a name tag on the wire (lab_wire), one per net. The kit symbols' own texts are
-hidden (hide_texts): the text beside each device gives its name, size and reason, the
-reasons of the first cut, shortened where they were long; the outputs MPO2..MPO4 and
-MPC2..MPC4 refer to MPO1 and MPC1. The symbols and their pin order are unchanged.
-cgm_bias's title named an MN11 that the sheet has no device of; it now names MN10, MN10B.
-
-Netlists: the plain netlists of `make netlist` before and after, sorted, continuation
-lines joined, comments left out:
-- pd_logic: no difference (the file is the same byte for byte).
-- out_stage: 36 lines, all units renamed by instance arrays: MN0_1, MN0_2 to MN0[1],
-  MN0[2]; likewise MNB2, MN1, MPB, MN2, MP3, MP2, MN3 (two units each) and MP4_1..MP4_10,
-  MN4_1..MN4_10 to MP4[1]..MP4[10], MN4[1]..MN4[10].
-- cgm_bias: 6 lines: M2A..M2D to M2[1]..M2[4], MN16A, MN16B to MN16[1], MN16[2].
-With the renames mapped back there is no difference, and the devices stand in the same
-order with the same nets and parameters (xschem wraps a few continuation lines at
-other places, as the names are longer). Each unit is still a device of its own, with
-its own mismatch draw. The names that benches, post scripts and the fault use (MN1A,
-M1, MN12S, MN7S, XRB, the op bench's list) are unchanged.
-
-Figures, before (the first-cut sheets, commit 64d1749) and after, `signoff sim
-signoff/roubiq.toml BENCH --corner tt`, 2026-12-25 13:23 to 14:00 UTC, the same to the
-last digit in every line the decks and post scripts print: bias: ref_bias_ua 6.87525,
-start_us 1.2252 / 1.1139 / 0.0000, startup_final_pa 2.978 / 2.977 / 4.343; cell:
-op_ivdd_ua 162.658, rb_ohm 9312.45, cell_gm_uas 46.6180, cell_loop_excess_rad 0.00792,
-cell_gm_vdd_pct 0.1118 and the rest; supply: i_active_ua 428.855, i_pd_ua 0.00693534,
-ref_step_mv 36.7994. Also the same: ac at tt with `--samples 2` (every figure of the
-corner and of both mismatch samples) and op at tt (op_hr_min_mv 114.04,
-floating_gates 0).
-
-Fault no_startup: tests/faults/no_startup.patch is remade against the new sheet (the
-PDB labels on the gates of MN12S and MN7S become VSS labels). On a copy with the patch
-applied, `make netlist` passes and `signoff sim signoff/roubiq.toml bias --corner tt`
-prints start_us 129.0000, 129.1000 and 40.0000 (bounds: the bias never settles), which
-fail bias_startup; the old patch on the old sheet printed the same.
-
-Pictures: `make sheets` writes docs/img/sch_pd_logic.png, sch_out_stage.png and
-sch_cgm_bias.png (xschem's SVG export, then rsvg-convert; 164, 351 and 371 kB). The
-first picture of cgm_bias was 418 kB at 3900 pixels wide, over the 400 kB limit:
-the PNG's size goes with its text, not its blank area (removing empty strips of the
-sheet saved under 5 %, black in place of the colours 1 %). Fix: the repeated output
-reasons shortened and the picture drawn at 3520 pixels (0.2 text about 8 px high):
-371 kB.
+### Sign-off run
+`.ci/run` on a clean clone of 43bda01 (empty HOME, CI=true, 14:14 to 14:21 UTC, 8
+cores): 6 min 56 s; pytest 28 passed; roubiq_core and roubiq SIGNOFF PASS (spec 33 of
+33, faults 5 of 5). One bench at one corner: model 17 to 19 s, noise 24 s, seq_model
+2 s, reset 2 s, flow 68 to 79 s. Again at 700df10 (14:28 to 14:35 UTC): 7 min 3 s, the
+same verdicts and every figure of spec/values.csv the same.

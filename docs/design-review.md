@@ -52,7 +52,7 @@ Both cases held for the plan.
 | S3 | ideal sources at the macro's pins | VIN from 100 Ohm, REF behind 10 Ohm with 100 pF (benches/fixture.spice, cell.sp) | every bench; Q ratio 0.9951 between 100 and 0 Ohm sources (design notes, Review repairs) | handled |
 | S4 | outputs that nothing reads | zc_cfta_x1, _x2, _x3 build only their read outputs | supply at tt: i_active 428.9 uA (sign-off run; 473.2 uA in the first cut) | handled |
 | S5 | no estimated wire loads | wireload.py, 0.8 fF a terminal at make netlist; the drawn core from its extraction | every bench; loop_excess 0.0250 rad with the loads on the first cut (design notes) | handled; the extraction showed the first layout's wiring far above the estimate, which the short-track layout mended (design notes, The core drawn, items 11 and 14) |
-| S6 | schematics are grids of labelled devices | all seven leaf sheets redrawn: signal left to right, mirrors as diode and copies joined by wires, units as instance arrays, labels only for supplies, bias lines, switch controls and ports | sorted netlist comparison before and after: empty but the units renamed by the arrays (zc_cfta sheets 30 each, out_stage 36, cgm_bias 6; pd_logic byte for byte the same); the drawn core's LVS passes; cell, bias, supply, ac (2 samples) and op at tt print the same figures (design notes, Schematics redrawn (S6), both sections); pictures by make sheets in the datasheet | handled |
+| S6 | schematics are grids of labelled devices | all seven leaf sheets redrawn: signal left to right, mirrors as diode and copies joined by wires, units as instance arrays, labels only for supplies, bias lines, switch controls and ports | sorted netlist comparison before and after: empty but the units renamed by the arrays (zc_cfta sheets 30 each, out_stage 36, cgm_bias 6; pd_logic byte for byte the same); the drawn core's LVS passes; cell, bias, supply, ac (2 samples) and op at tt print the same figures (design notes, Schematics redrawn (S6)); pictures by make sheets in the datasheet | handled |
 | S7 | f0 margins of 1.7 and 1.8 % | re-centred on the extracted core | sign-off run: 0.7107 MHz at slow_hot, 1.2796 MHz at fast_cold | handled: margins 1.5 and 1.6 % (the 1.5 % asked for) |
 | S8 | cfstab breaks the loop by a device name | the break is found by the nets F and GC, labelled X<n>_GC in the layout | cfstab at five corners on the extracted core: 62.8 to 68.3 deg (sign-off run) | handled |
 | S9 | the 100 us ramp prints 0.0 | ramps count from VDD reaching 1.62 V, read from the saved supply | bias at five corners (sign-off run): the 1 us ramp 0.78 to 1.52 us; the 100 us ramp 0.0, now because the bias has settled before VDD reaches 1.62 V (at 91 us at tt) | handled |
