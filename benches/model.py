@@ -5,7 +5,8 @@ The model's parameters come from block benches at that corner, never from a fit 
 the whole macro's response. Each deck is $SIGNOFF_HEADER, $SIGNOFF_NETLIST and a body:
   - f0 and q: the lone ZC-CFTA (benches/cell.sp, read by benches/cell_post.py: Gm,
     alpha, C_z) and lone copies of the core's resistor and MIM units, by the paper's
-    (6a) and (6b) with R + R_src (roubiq_meas.blocks, as the analytic bench);
+    (6a) and (6b) with R + R_src, and C1 and C2 the MIMs plus C_z (roubiq_meas.blocks,
+    as the analytic bench);
   - gain = Gm1 * rt: rt the output stage's transresistance, out_stage alone on its
     bias (benches/model_out.sp); Gm1 the lone cell's Gm (at DC the LP current is
     Gm1*VIN);

@@ -459,6 +459,9 @@ bias_startup has three cases at each corner: PD's release, and supply ramps of 1
 and 100 us with PD held low, counted from VDD reaching 1.62 V; the 100 us ramp reads 0
 because the bias has settled before VDD reaches 1.62 V.
 
+analytic_f0 and analytic_q: C1 and C2 in (6a, 6b) are the MIMs plus the lone cell's
+C_z.
+
 ### Further checks of the design
 
 Checks beyond the specification: the budgets that its limits were split into

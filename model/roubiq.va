@@ -5,8 +5,9 @@
 //
 // Parameters (from block benches at each corner, model/roubiq_params.csv; the defaults
 // are its tt row):
-//   f0    natural frequency (Hz), paper's (6a) with the lone cell's Gm and alpha
-//   q     quality factor, paper's (6b) with R + R_src
+//   f0    natural frequency (Hz), paper's (6a) with the lone cell's Gm and alpha, and
+//         C1 and C2 the MIMs plus the lone cell's C_z
+//   q     quality factor, paper's (6b) with R + R_src and the same C1 and C2
 //   gain  LPOUT/VIN at DC (V/V): Gm1 times the output stage's transresistance
 //   a3    OTA1's third-order coefficient (1/V^2): I = Gm*(u + a3*u^3 + ...)
 //   t_on  PD's fall to CLAMP's fall (s): where the macro's filter leaves its clamp

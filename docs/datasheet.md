@@ -171,6 +171,9 @@ bias_startup has three cases at each corner: PD's release, and supply ramps of 1
 and 100 us with PD held low, counted from VDD reaching 1.62 V; the 100 us ramp reads 0
 because the bias has settled before VDD reaches 1.62 V.
 
+analytic_f0 and analytic_q: C1 and C2 in (6a, 6b) are the MIMs plus the lone cell's
+C_z.
+
 ### Further checks of the design
 
 Checks beyond the specification: the budgets that its limits were split into
@@ -323,9 +326,10 @@ with a3 = -1/(3*vs^2) on u = V(vin) - V(ref), the biquad w0^2/(s^2 + s*w0/q + w0
 and the gain into LPOUT from an ideal source referred to REF. PD high holds LPOUT at
 REF; after PD falls the filter starts from zero t_on later (PD's release to CLAMP's
 fall). Its parameters come from block benches at each corner, never from a fit to the
-macro: f0 and q from the lone ZC-CFTA's Gm and alpha with the core's R, C1 and C2 (the
-paper's equations (6a, 6b), with R plus the 100 Ohm source), the gain from the output
-stage's own bench, a3 from the OTA's DC transfer, t_on from a bench of the bias and
+macro: f0 and q from the lone ZC-CFTA's Gm and alpha with the core's R, and C1 and C2
+the MIMs plus the lone cell's Z-node capacitance C_z (cell bench), by the paper's
+equations (6a, 6b) with R plus the 100 Ohm source; the gain from the output stage's own
+bench, a3 from the OTA's DC transfer, t_on from a bench of the bias and
 pd_logic. The five corners' parameters are in model/roubiq_params.csv (first line: the
 command that wrote it). In ngspice:
 

@@ -961,10 +961,11 @@ seq_model have no corner).
 model/roubiq.va: OTA1's input form vs*tanh(u/vs) (a3 = -1/(3*vs^2)), the biquad as two
 integrator nodes, the gain into LPOUT from an ideal source, a wake timer node (t_on).
 Parameters from block benches (benches/model.py): f0, q by (6a), (6b) from the lone
-cell and the core's passives (roubiq_meas.blocks, shared with analytic, whose figures
-are unchanged); gain = Gm1 times out_stage's transresistance (model_out.sp); a3 from a
-tanh fit of the lone cell's XP1 over +-60 mV of Z (fit error 0.002 to 0.07 % of full
-scale); t_on from cgm_bias with pd_logic (model_ton.sp). model/roubiq_params.csv from
+cell and the core's passives, C1 and C2 the MIMs plus the lone cell's C_z
+(roubiq_meas.blocks, shared with analytic, whose figures are unchanged); gain = Gm1
+times out_stage's transresistance (model_out.sp); a3 from a tanh fit of the lone
+cell's XP1 over +-60 mV of Z (fit error 0.002 to 0.07 % of full scale); t_on from
+cgm_bias with pd_logic (model_ton.sp). model/roubiq_params.csv from
 `python3 model/params.py`: f0_err_pct 4.65 (tt), 4.19 (slow_cold), 4.32 (fast_hot),
 4.71 (slow_hot), 2.84 (fast_cold), met with 0.29 % left at slow_hot; all of it is
 (6a)'s, which leaves out the cells' excess phase. t_on 1.475 us at tt against the wake

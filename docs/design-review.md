@@ -1,13 +1,13 @@
 # ROUBIQ design review: where each finding stands
 
-The findings R1 to R11 of the plan's design review, the cases of the second review,
-and the findings S1 to S9 on the first cut and V1 to V5 on the changed plan, with the
-run or test of this project that shows each handled now, or "open" with what is not
-done. "Sign-off run" is the run of `make test` named in the README's results; "signoff
-sim X" is `signoff sim signoff/roubiq.toml X --corner tt`. The core (the three ZC-CFTAs,
-R, C1, C2) is drawn, and the macro's benches simulate its extraction; the bias, the
-output stage and pd_logic are simulated from their schematics with estimated wire
-loads.
+The findings R1 to R11 of the plan's design review, the cases of the second review, and
+the findings S1 to S9 on the first cut, V1 to V5 on the changed plan and V6 on the
+documents, with the run or test of this project that shows each handled now, or "open"
+with what is not done. "Sign-off run" is the run of `make test` named in the README's
+results; "signoff sim X" is `signoff sim signoff/roubiq.toml X --corner tt`. The core
+(the three ZC-CFTAs, R, C1, C2) is drawn, and the macro's benches simulate its
+extraction; the bias, the output stage and pd_logic are simulated from their schematics
+with estimated wire loads.
 
 ## First review (the plan)
 
@@ -43,7 +43,7 @@ Both cases held for the plan.
    cascodes) gives 0.011 to 0.017 rad, and analytic's f0 error is 1.0 to 2.1 % (third
    sign-off run); the core was re-centred after it. Fixed.
 
-## Review of the first cut (S1 to S9) and of the changed plan (V1 to V5)
+## Review of the first cut (S1 to S9), the changed plan (V1 to V5) and the documents (V6)
 
 | id | finding, in short | fix in the design | shown by | state |
 |----|-------------------|-------------------|----------|-------|
@@ -61,3 +61,4 @@ Both cases held for the plan.
 | V3 | the 100 Ohm source lowers Q | R_src in benches/fixture.spice; analytic uses R + R_src | ac at tt with 0 and 100 Ohm: Q 0.70697 and 0.70351 (design notes) | handled |
 | V4 | the measuring rule contradicted the locked bias_startup text | the locked limits refreshed from the shared lock | signoff lock passes; no_startup caught | handled |
 | V5 | the 48 uA of unread outputs was spent twice | unread outputs gone; the output stage takes 16.8 uA more | supply at tt 428.9 uA (sign-off run); the stage's own current in the design notes | handled |
+| V6 | the documents did not say which C1 and C2 (6a, 6b) take | none; the documents state them as the MIMs plus the lone cell's C_z, as roubiq_meas.blocks computes | datasheet, Results and The model; design notes, Verilog-A model | handled |
